@@ -13,17 +13,17 @@ The resistor from the EA output to the replica gate bounds the gain
 and keeps the gate pole near 40 MHz.} -400 -380 0 0 0.2 0.2 {}
 T {LVT pair, tail near 0.2 V at ss cold} 40 250 0 0 0.2 0.2 {}
 T {tail 4 uA, vbea unit 1 um/uA at L=4} 160 420 0 0 0.2 0.2 {}
-T {MP replica, 2 x 1 um fingers} 40 -20 0 0 0.2 0.2 {}
+T {MP replica, 6 x 1 um at L=1.5, 9 um2 so Iq follows the ratio} 40 -20 0 0 0.2 0.2 {}
 T {85 kohm bounds EA gain; 100 kohm left 52 degrees on the local loop at ss cold} 470 100 0 0 0.2 0.2 {}
-T {MN replica, 2 x 1 um fingers} 1490 320 0 0 0.2 0.2 {}
+T {MN replica, 6 x 1 um at L=1.5, 9 um2 so Iq follows the ratio} 1490 320 0 0 0.2 0.2 {}
 T {12 x 1 um fingers, Iq 12 uA, pushes 45 uA} 1940 -20 0 0 0.2 0.2 {}
 T {12 x 1 um fingers, Iq 12 uA} 1940 320 0 0 0.2 0.2 {}
 T {output wire, the loop break of the stability testbench} 2120 100 0 0 0.2 0.2 {}
-T {Rz near 1/gm_II} 2320 100 0 0 0.2 0.2 {}
-T {Cc 6 pF} 2520 100 0 0 0.2 0.2 {}
-T {hold ties a to vrab} 40 720 0 0 0.2 0.2 {}
+T {Rz near 1/gm_II, 3 squares at a drawn width} 2320 100 0 0 0.2 0.2 {}
+T {Cc 6 pF, four 27.5 um MIM units} 2520 100 0 0 0.2 0.2 {}
+T {hold ties a to vrab, wide for a small drop} 40 720 0 0 0.2 0.2 {}
 T {power-down gate clamps} 540 720 0 0 0.2 0.2 {}
-T {wire load estimate} 2720 100 0 0 0.2 0.2 {}
+T {EA_N mirrors, 4 x 1 um at L=1, matched for Iq} 740 -20 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -360 -300 0 0 {name=p1 lab=vdda}
 C {devices/iopin.sym} -360 -270 0 0 {name=p2 lab=vssa}
 C {devices/ipin.sym} -360 -240 0 0 {name=p3 lab=a}
@@ -49,12 +49,12 @@ C {devices/lab_pin.sym} 145 370 0 1 {name=l9 lab=tp}
 C {devices/lab_pin.sym} 105 400 0 0 {name=l10 lab=vbea}
 C {devices/lab_pin.sym} 145 430 0 1 {name=l11 lab=vssa}
 C {devices/lab_pin.sym} 145 400 0 1 {name=l12 lab=vssa}
-C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=P3 L=0.5 W=2 model=pfet_01v8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=P3 L=1.5 W=6 model=pfet_01v8 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -30 0 1 {name=l13 lab=vdda}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l14 lab=r3}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l15 lab=r3}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l16 lab=vdda}
-C {sky130_fd_pr/pfet_01v8.sym} 250 0 0 0 {name=P4 L=0.5 W=2 model=pfet_01v8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 250 0 0 0 {name=P4 L=1.5 W=6 model=pfet_01v8 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
 C {devices/lab_pin.sym} 270 -30 0 1 {name=l17 lab=vdda}
 C {devices/lab_pin.sym} 230 0 0 0 {name=l18 lab=r3}
 C {devices/lab_pin.sym} 270 30 0 1 {name=l19 lab=gp}
@@ -78,32 +78,32 @@ C {devices/lab_pin.sym} 845 370 0 1 {name=l32 lab=tn}
 C {devices/lab_pin.sym} 805 400 0 0 {name=l33 lab=vbea}
 C {devices/lab_pin.sym} 845 430 0 1 {name=l34 lab=vssa}
 C {devices/lab_pin.sym} 845 400 0 1 {name=l35 lab=vssa}
-C {sky130_fd_pr/pfet_01v8.sym} 700 0 0 0 {name=N3 L=0.5 W=2 model=pfet_01v8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 700 0 0 0 {name=N3 L=1 W=4 model=pfet_01v8 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
 C {devices/lab_pin.sym} 720 -30 0 1 {name=l36 lab=vdda}
 C {devices/lab_pin.sym} 680 0 0 0 {name=l37 lab=d3}
 C {devices/lab_pin.sym} 720 30 0 1 {name=l38 lab=d3}
 C {devices/lab_pin.sym} 720 0 0 1 {name=l39 lab=vdda}
-C {sky130_fd_pr/pfet_01v8.sym} 950 0 0 0 {name=N4 L=0.5 W=2 model=pfet_01v8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 950 0 0 0 {name=N4 L=1 W=4 model=pfet_01v8 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
 C {devices/lab_pin.sym} 970 -30 0 1 {name=l40 lab=vdda}
 C {devices/lab_pin.sym} 930 0 0 0 {name=l41 lab=d4}
 C {devices/lab_pin.sym} 970 30 0 1 {name=l42 lab=d4}
 C {devices/lab_pin.sym} 970 0 0 1 {name=l43 lab=vdda}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 0 0 0 {name=N5 L=0.5 W=2 model=pfet_01v8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 0 0 0 {name=N5 L=1 W=4 model=pfet_01v8 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 -30 0 1 {name=l44 lab=vdda}
 C {devices/lab_pin.sym} 1180 0 0 0 {name=l45 lab=d3}
 C {devices/lab_pin.sym} 1220 30 0 1 {name=l46 lab=gn}
 C {devices/lab_pin.sym} 1220 0 0 1 {name=l47 lab=vdda}
-C {sky130_fd_pr/pfet_01v8.sym} 1450 0 0 0 {name=N6 L=0.5 W=2 model=pfet_01v8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1450 0 0 0 {name=N6 L=1 W=4 model=pfet_01v8 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
 C {devices/lab_pin.sym} 1470 -30 0 1 {name=l48 lab=vdda}
 C {devices/lab_pin.sym} 1430 0 0 0 {name=l49 lab=d4}
 C {devices/lab_pin.sym} 1470 30 0 1 {name=l50 lab=r7}
 C {devices/lab_pin.sym} 1470 0 0 1 {name=l51 lab=vdda}
-C {sky130_fd_pr/nfet_01v8.sym} 1450 300 0 0 {name=N7 L=0.5 W=2 model=nfet_01v8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1450 300 0 0 {name=N7 L=1.5 W=6 model=nfet_01v8 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
 C {devices/lab_pin.sym} 1470 270 0 1 {name=l52 lab=r7}
 C {devices/lab_pin.sym} 1430 300 0 0 {name=l53 lab=r7}
 C {devices/lab_pin.sym} 1470 330 0 1 {name=l54 lab=vssa}
 C {devices/lab_pin.sym} 1470 300 0 1 {name=l55 lab=vssa}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 300 0 0 {name=N8 L=0.5 W=2 model=nfet_01v8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 300 0 0 {name=N8 L=1.5 W=6 model=nfet_01v8 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 270 0 1 {name=l56 lab=gn}
 C {devices/lab_pin.sym} 1180 300 0 0 {name=l57 lab=r7}
 C {devices/lab_pin.sym} 1220 330 0 1 {name=l58 lab=vssa}
@@ -125,19 +125,19 @@ C {devices/lab_pin.sym} 1920 300 0 1 {name=l70 lab=vssa}
 C {sky130_fd_pr/res_generic_m1.sym} 2100 150 0 0 {name=RW W=1 L=20 model=res_generic_m1 mult=1}
 C {devices/lab_pin.sym} 2100 120 0 1 {name=l71 lab=d}
 C {devices/lab_pin.sym} 2100 180 0 1 {name=l72 lab=out}
-C {sky130_fd_pr/res_high_po.sym} 2300 150 0 0 {name=RZ W=1 L=3 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2300 150 0 0 {name=RZ W=1.41 L=4.23 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2300 120 0 1 {name=l73 lab=out}
 C {devices/lab_pin.sym} 2300 180 0 1 {name=l74 lab=z}
 C {devices/lab_pin.sym} 2280 150 0 0 {name=l75 lab=vssa}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2500 150 0 0 {name=CC model=cap_mim_m3_1 W=55 L=55 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2500 150 0 0 {name=CC model=cap_mim_m3_1 W=27.5 L=27.5 MF=4 spiceprefix=X}
 C {devices/lab_pin.sym} 2500 120 0 1 {name=l76 lab=z}
 C {devices/lab_pin.sym} 2500 180 0 1 {name=l77 lab=a}
-C {sky130_fd_pr/nfet_01v8.sym} 0 700 0 0 {name=HN L=0.15 W=1 model=nfet_01v8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 700 0 0 {name=HN L=0.15 W=4 model=nfet_01v8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
 C {devices/lab_pin.sym} 20 670 0 1 {name=l78 lab=a}
 C {devices/lab_pin.sym} -20 700 0 0 {name=l79 lab=hold}
 C {devices/lab_pin.sym} 20 730 0 1 {name=l80 lab=vrab}
 C {devices/lab_pin.sym} 20 700 0 1 {name=l81 lab=vssa}
-C {sky130_fd_pr/pfet_01v8.sym} 250 700 0 0 {name=HP L=0.15 W=2 model=pfet_01v8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 250 700 0 0 {name=HP L=0.15 W=8 model=pfet_01v8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
 C {devices/lab_pin.sym} 270 670 0 1 {name=l82 lab=vrab}
 C {devices/lab_pin.sym} 230 700 0 0 {name=l83 lab=holdb}
 C {devices/lab_pin.sym} 270 730 0 1 {name=l84 lab=a}
@@ -152,6 +152,3 @@ C {devices/lab_pin.sym} 770 670 0 1 {name=l90 lab=gn}
 C {devices/lab_pin.sym} 730 700 0 0 {name=l91 lab=enb}
 C {devices/lab_pin.sym} 770 730 0 1 {name=l92 lab=vssa}
 C {devices/lab_pin.sym} 770 700 0 1 {name=l93 lab=vssa}
-C {devices/capa.sym} 2700 150 0 0 {name=CW1 m=1 value=30f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 2700 120 0 1 {name=l94 lab=out}
-C {devices/lab_pin.sym} 2700 180 0 1 {name=l95 lab=vssa}

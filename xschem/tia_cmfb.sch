@@ -17,7 +17,6 @@ T {LVT pair, 3 uA each, wide and with each body on its source to keep the tail s
 T {diode mirrored 3.5:12 into the FC sinks} 540 420 0 0 0.2 0.2 {}
 T {hold ties both outputs to vcm} 40 720 0 0 0.2 0.2 {}
 T {power-down clamp} 1040 720 0 0 0.2 0.2 {}
-T {wire load estimate} 1240 100 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -360 -300 0 0 {name=p1 lab=vdda}
 C {devices/iopin.sym} -360 -270 0 0 {name=p2 lab=vssa}
 C {devices/iopin.sym} -360 -240 0 0 {name=p3 lab=outp}
@@ -101,6 +100,3 @@ C {devices/lab_pin.sym} 1020 670 0 1 {name=l53 lab=cmfb}
 C {devices/lab_pin.sym} 980 700 0 0 {name=l54 lab=enb}
 C {devices/lab_pin.sym} 1020 730 0 1 {name=l55 lab=vssa}
 C {devices/lab_pin.sym} 1020 700 0 1 {name=l56 lab=vssa}
-C {devices/capa.sym} 1200 150 0 0 {name=CW1 m=1 value=10f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 1200 120 0 1 {name=l57 lab=s}
-C {devices/lab_pin.sym} 1200 180 0 1 {name=l58 lab=vssa}

@@ -15,7 +15,6 @@ T {CMFB sink 11 uA, 0.16 V overdrive, 48 um2 for flicker} 960 120 0 0 0.2 0.2 {}
 T {nMOS cascode, 5 uA, short for a fast folding node} 560 -120 0 0 0.2 0.2 {}
 T {pMOS load 5 uA, vbp unit} 1360 -620 0 0 0.2 0.2 {}
 T {pMOS cascode, 5 uA} 1360 -370 0 0 0.2 0.2 {}
-T {wire load estimates} 1800 -120 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -360 -700 0 0 {name=p1 lab=vdda}
 C {devices/iopin.sym} -360 -670 0 0 {name=p2 lab=vssa}
 C {devices/ipin.sym} -360 -640 0 0 {name=p3 lab=inp}
@@ -281,12 +280,3 @@ C {devices/lab_pin.sym} 1570 -380 0 1 {name=l53 lab=ln}
 C {devices/lab_pin.sym} 1530 -350 0 0 {name=l54 lab=vbpc}
 C {devices/lab_pin.sym} 1570 -320 0 1 {name=l55 lab=an}
 C {devices/lab_pin.sym} 1570 -350 0 1 {name=l56 lab=vdda}
-C {devices/capa.sym} 1800 -50 0 0 {name=CW1 m=1 value=20f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 1800 -80 0 1 {name=l57 lab=ap}
-C {devices/lab_pin.sym} 1800 -20 0 1 {name=l58 lab=vssa}
-C {devices/capa.sym} 1950 -50 0 0 {name=CW2 m=1 value=20f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 1950 -80 0 1 {name=l59 lab=an}
-C {devices/lab_pin.sym} 1950 -20 0 1 {name=l60 lab=vssa}
-C {devices/capa.sym} 2100 -50 0 0 {name=CW3 m=1 value=30f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 2100 -80 0 1 {name=l61 lab=cmfb}
-C {devices/lab_pin.sym} 2100 -20 0 1 {name=l62 lab=vssa}
