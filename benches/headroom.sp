@@ -21,43 +21,47 @@ if itail < 10u
 end
 
 * devices that must saturate, read at the end of a 10 us transient
-set nmos = ( xfc.xmf1 xfc.xmf2 xfc.xmc1 xfc.xmc2 xfc.xmn1 xfc.xmn2 xabp.xpt xabn.xpt xabp.xnt xabn.xnt xcm.xm3 )
-set nlvt = ( xabp.xp1 xabp.xp2 xabn.xp1 xabn.xp2 xabp.xn1 xabp.xn2 xabn.xn1 xabn.xn2 )
-set pmos = ( xfc.xmt xfc.xmp1 xfc.xmp2 xfc.xmpc1 xfc.xmpc2 xcm.xmt )
-set plvt = ( xfc.xm1 xfc.xm2 xcm.xm1 xcm.xm2 )
+set nmos = ( xcore.xfc.xmf1 xcore.xfc.xmf2 xcore.xfc.xmc1 xcore.xfc.xmc2 xcore.xfc.xmn1 xcore.xfc.xmn2
++ xcore.xabp.xpt xcore.xabn.xpt xcore.xabp.xnt xcore.xabn.xnt xcore.xcm.xm3
++ xbias.xm20 xbias.xm23 xbias.xm26 xbias.xm29 xbias.xm32 xbias.xm36 xbias.xm38 )
+set nlvt = ( xcore.xabp.xp1 xcore.xabp.xp2 xcore.xabn.xp1 xcore.xabn.xp2 xcore.xabp.xn1 xcore.xabp.xn2
++ xcore.xabn.xn1 xcore.xabn.xn2 xbias.xm42 )
+set pmos = ( xcore.xfc.xmt xcore.xfc.xmp1 xcore.xfc.xmp2 xcore.xcm.xmt
++ xbias.xm22 xbias.xm25 xbias.xm28 xbias.xm31 xbias.xm37 xbias.xm41 )
+set plvt = ( xcore.xfc.xm1 xcore.xfc.xm2 xcore.xfc.xmpc1 xcore.xfc.xmpc2 xcore.xcm.xm1 xcore.xcm.xm2 xbias.xm35 )
 foreach dev $nmos
-  save @m.xdut.xcore.{$dev}.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xcore.{$dev}.msky130_fd_pr__nfet_01v8[vdsat]
+  save @m.xdut.{$dev}.msky130_fd_pr__nfet_01v8[vds] @m.xdut.{$dev}.msky130_fd_pr__nfet_01v8[vdsat]
 end
 foreach dev $nlvt
-  save @m.xdut.xcore.{$dev}.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xcore.{$dev}.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+  save @m.xdut.{$dev}.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.{$dev}.msky130_fd_pr__nfet_01v8_lvt[vdsat]
 end
 foreach dev $pmos
-  save @m.xdut.xcore.{$dev}.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xcore.{$dev}.msky130_fd_pr__pfet_01v8[vdsat]
+  save @m.xdut.{$dev}.msky130_fd_pr__pfet_01v8[vds] @m.xdut.{$dev}.msky130_fd_pr__pfet_01v8[vdsat]
 end
 foreach dev $plvt
-  save @m.xdut.xcore.{$dev}.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xcore.{$dev}.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+  save @m.xdut.{$dev}.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.{$dev}.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 end
 tran 10n 10u
 
 let last = length(time) - 1
 let margin = 10
 foreach dev $nmos
-  let m = @m.xdut.xcore.{$dev}.msky130_fd_pr__nfet_01v8[vds][last] - @m.xdut.xcore.{$dev}.msky130_fd_pr__nfet_01v8[vdsat][last]
+  let m = @m.xdut.{$dev}.msky130_fd_pr__nfet_01v8[vds][last] - @m.xdut.{$dev}.msky130_fd_pr__nfet_01v8[vdsat][last]
   echo "margin_mv $dev $&m"
   let margin = min(margin, m)
 end
 foreach dev $nlvt
-  let m = @m.xdut.xcore.{$dev}.msky130_fd_pr__nfet_01v8_lvt[vds][last] - @m.xdut.xcore.{$dev}.msky130_fd_pr__nfet_01v8_lvt[vdsat][last]
+  let m = @m.xdut.{$dev}.msky130_fd_pr__nfet_01v8_lvt[vds][last] - @m.xdut.{$dev}.msky130_fd_pr__nfet_01v8_lvt[vdsat][last]
   echo "margin_mv $dev $&m"
   let margin = min(margin, m)
 end
 foreach dev $pmos
-  let m = abs(@m.xdut.xcore.{$dev}.msky130_fd_pr__pfet_01v8[vds][last]) - abs(@m.xdut.xcore.{$dev}.msky130_fd_pr__pfet_01v8[vdsat][last])
+  let m = abs(@m.xdut.{$dev}.msky130_fd_pr__pfet_01v8[vds][last]) - abs(@m.xdut.{$dev}.msky130_fd_pr__pfet_01v8[vdsat][last])
   echo "margin_mv $dev $&m"
   let margin = min(margin, m)
 end
 foreach dev $plvt
-  let m = abs(@m.xdut.xcore.{$dev}.msky130_fd_pr__pfet_01v8_lvt[vds][last]) - abs(@m.xdut.xcore.{$dev}.msky130_fd_pr__pfet_01v8_lvt[vdsat][last])
+  let m = abs(@m.xdut.{$dev}.msky130_fd_pr__pfet_01v8_lvt[vds][last]) - abs(@m.xdut.{$dev}.msky130_fd_pr__pfet_01v8_lvt[vdsat][last])
   echo "margin_mv $dev $&m"
   let margin = min(margin, m)
 end

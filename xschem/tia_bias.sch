@@ -36,8 +36,8 @@ T {triode bottom, with R1 puts the folding node at 0.29 to 0.32 V} 780 1845 0 0 
 T {60 kohm, its drop rises at ss where the triode part falls} 780 2045 0 0 0.2 0.2 {}
 T {power-down pull} 1180 1645 0 0 0.2 0.2 {}
 T {112 kohm at 3.3 uA puts the load drain 0.32 to 0.36 V below vdda} 1580 1445 0 0 0.2 0.2 {}
-T {FC cascode density (5 uA in W 8, L 0.5)} 1580 1645 0 0 0.2 0.2 {}
-T {weak inversion, still saturated at 55 mV at ss where vbpc nears vssa} 1580 1845 0 0 0.2 0.2 {}
+T {LVT like the FC cascodes, same density (5 uA in W 8, L 0.5)} 1580 1645 0 0 0.2 0.2 {}
+T {weak inversion sink, 3.3 uA} 1580 1845 0 0 0.2 0.2 {}
 T {W 1 gives 1.1 uA from vbp} 1980 1445 0 0 0.2 0.2 {}
 T {sets M36 to 3.3 uA by the W ratio} 1980 1645 0 0 0.2 0.2 {}
 T {power-down pull} 2380 1645 0 0 0.2 0.2 {}
@@ -705,7 +705,7 @@ mult=1}
 C {devices/lab_pin.sym} 1600 1370 0 1 {name=l140 lab=vdda}
 C {devices/lab_pin.sym} 1600 1430 0 1 {name=l141 lab=load_replica}
 C {devices/lab_pin.sym} 1580 1400 0 0 {name=l142 lab=vssa}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 1600 0 0 {name=M35
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 1600 0 0 {name=M35
 L=0.5
 W=5.2
 nf=1
@@ -716,7 +716,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_01v8_lvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1620 1570 0 1 {name=l143 lab=load_replica}

@@ -14,7 +14,7 @@ T {fixed sink 4 uA, below the 5 uA cascode branch; 40 um2 for flicker} 560 120 0
 T {CMFB sink 11 uA, 0.16 V overdrive, 48 um2 for flicker} 960 120 0 0 0.2 0.2 {}
 T {nMOS cascode, 5 uA, short for a fast folding node} 560 -120 0 0 0.2 0.2 {}
 T {pMOS load 5 uA, vbp unit} 1360 -620 0 0 0.2 0.2 {}
-T {pMOS cascode, 5 uA} 1360 -370 0 0 0.2 0.2 {}
+T {LVT pMOS cascode, 5 uA, so vbpc clears vssa at ss cold} 1360 -370 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -360 -700 0 0 {name=p1 lab=vdda}
 C {devices/iopin.sym} -360 -670 0 0 {name=p2 lab=vssa}
 C {devices/ipin.sym} -360 -640 0 0 {name=p3 lab=inp}
@@ -244,7 +244,7 @@ C {devices/lab_pin.sym} 1570 -630 0 1 {name=l45 lab=vdda}
 C {devices/lab_pin.sym} 1530 -600 0 0 {name=l46 lab=vbp}
 C {devices/lab_pin.sym} 1570 -570 0 1 {name=l47 lab=ln}
 C {devices/lab_pin.sym} 1570 -600 0 1 {name=l48 lab=vdda}
-C {sky130_fd_pr/pfet_01v8.sym} 1300 -350 0 0 {name=MPC1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1300 -350 0 0 {name=MPC1
 L=0.5
 W=8
 nf=1
@@ -255,14 +255,14 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_01v8_lvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1320 -380 0 1 {name=l49 lab=lp}
 C {devices/lab_pin.sym} 1280 -350 0 0 {name=l50 lab=vbpc}
 C {devices/lab_pin.sym} 1320 -320 0 1 {name=l51 lab=ap}
 C {devices/lab_pin.sym} 1320 -350 0 1 {name=l52 lab=vdda}
-C {sky130_fd_pr/pfet_01v8.sym} 1550 -350 0 0 {name=MPC2
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1550 -350 0 0 {name=MPC2
 L=0.5
 W=8
 nf=1
@@ -273,7 +273,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_01v8_lvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1570 -380 0 1 {name=l53 lab=ln}
