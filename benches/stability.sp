@@ -10,7 +10,7 @@
 * injection sources can sit at the amplifier inputs and on the cmfb net. The
 * output break uses the drain node d inside each class-AB stage, which every
 * loop passes through, the local loop through Cc included.
-.param vop=0 von=0 iop=0 ion=0 vip=0 vin=0 iip=0 iin=0 vcb=0 icb=0 step=0
+.param vop=0 von=0 iop=0 ion=0 vip=0 vin=0 iip=0 iin=0 vcb=0 icb=0 step=0 kickp=0 kickn=0
 
 vdd    vdda 0 {vdd}
 vbias  bias_en 0 {vccd}
@@ -29,8 +29,8 @@ iin  inn inp dc 0 pulse(0 {step} 2u 10n 10n 10u 20u)
 rsrc inp inn 100meg
 
 * injection: series sources from the returning side to the driven side, currents into the driven node
-vbop outp xabp.d dc 0 ac {vop}
-vbon outn xabn.d dc 0 ac {von}
+vbop outp xabp.d dc 0 ac {vop} pulse(0 {kickp} 2u 10n 10n 10u 20u)
+vbon outn xabn.d dc 0 ac {von} pulse(0 {kickn} 2u 10n 10n 10u 20u)
 ibop 0 outp dc 0 ac {iop}
 ibon 0 outn dc 0 ac {ion}
 vbip gatep inp dc 0 ac {vip}
@@ -126,7 +126,7 @@ let ti = iy / (1 - iy)
 let t = (ac7.tv * ti - 1) / (ac7.tv + ti + 2)
 wrdata lg_cmfb_cm.dat t
 
-* small step: ringing left 3 us after the edge, as a share of the step
+* small steps: ringing left 3 us after the edge, as a share of the step
 alterparam icb=0
 alterparam step=0.5u
 reset
@@ -137,8 +137,38 @@ meas tran vfinal avg vod from=6.5u to=7u
 meas tran vhigh max vod from=5u to=7u
 meas tran vlow min vod from=5u to=7u
 let swing = abs(vfinal - vbefore)
-let ring = 100 * max(abs(vhigh - vfinal), abs(vlow - vfinal)) / swing
+let ring_in = 100 * max(abs(vhigh - vfinal), abs(vlow - vfinal)) / swing
 echo "step_mv = $&swing"
+echo "ring_in_pct = $&ring_in"
+set ring_in_val = $&ring_in
+
+* The same reading 0.5 us after 2 mV steps in series with the output wires,
+* which kick the local loop through Cc rather than through the feedback pole.
+alterparam step=0
+alterparam kickp=2m
+alterparam kickn=-2m
+reset
+tran 5n 7u
+let vod = v(outp) - v(outn)
+meas tran vfinal avg vod from=6.5u to=7u
+meas tran vhigh max vod from=2.5u to=7u
+meas tran vlow min vod from=2.5u to=7u
+let ring_dm = 100 * max(abs(vhigh - vfinal), abs(vlow - vfinal)) / 4m
+echo "ring_dm_pct = $&ring_dm"
+set ring_dm_val = $&ring_dm
+
+alterparam kickn=2m
+reset
+tran 5n 7u
+let voc = (v(outp) + v(outn)) / 2
+meas tran vfinal avg voc from=6.5u to=7u
+meas tran vhigh max voc from=2.5u to=7u
+meas tran vlow min voc from=2.5u to=7u
+let ring_cm = 100 * max(abs(vhigh - vfinal), abs(vlow - vfinal)) / 2m
+echo "ring_cm_pct = $&ring_cm"
+
+* each transient is its own plot, so the earlier readings travel as variables
+let ring = max($ring_in_val, max($ring_dm_val, ring_cm))
 echo "step_ring_pct = $&ring"
 .endc
 .end
