@@ -9,7 +9,7 @@ XSCHEMRC := xschem/xschemrc
 CELLS    := tia_bias tia_fc tia_classab tia_cmfb tia_fbnet
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all setup netlists cosim characterise test unit clean
+.PHONY: all setup netlists cosim characterise test unit clean mismatch-records
 
 all: netlists cosim
 
@@ -53,6 +53,23 @@ unit: setup all
 	$(PYTHON) -m pytest -q tests
 
 test: unit characterise
+
+# ------------------------------------------------------------------
+# Records outside CI
+# ------------------------------------------------------------------
+
+# Both runs are recorded whatever they show, so a missed row stays on record.
+OFFSET_SEED2 := signoff sim signoff/tia.toml offset --corner ss_cold --seed 2 --out build/records/offset_seed2
+OFFSET_100   := signoff sim signoff/tia.toml offset --corner ss_cold --samples 100 --out build/records/offset_100
+
+mismatch-records: setup all
+	$(OFFSET_SEED2)
+	$(OFFSET_100)
+	$(PYTHON) scripts/record_runs.py --out doc/mismatch_runs.rst \
+	    --title "gainwake-tia mismatch records" \
+	    --intro "Offset and output-stage Iq at ss, 1.62 V, -40 C from the schematic, with a second mismatch seed and with 100 samples. Both runs are made by make mismatch-records outside CI." \
+	    "Second seed, 30 samples=$(OFFSET_SEED2)=build/records/offset_seed2/spec/table.md" \
+	    "Seed 1, 100 samples=$(OFFSET_100)=build/records/offset_100/spec/table.md"
 
 clean:
 	rm -rf build

@@ -13,59 +13,109 @@ set num_threads=1
 op
 
 * live operating point: input-pair tail above half its 20 uA
-let itail = abs(@m.xdut.xcore.xfc.xmt.msky130_fd_pr__pfet_01v8[id])
+*@ let itail = abs(id(xdut.xcore.xfc.xmt))
 echo "itail_ua = $&itail"
 if itail < 10u
   echo "dead operating point, no figures"
   quit
 end
 
-* devices that must saturate, read at the end of a 10 us transient
-set nmos = ( xcore.xfc.xmf1 xcore.xfc.xmf2 xcore.xfc.xmc1 xcore.xfc.xmc2 xcore.xfc.xmn1 xcore.xfc.xmn2
-+ xcore.xabp.xpt xcore.xabn.xpt xcore.xabp.xnt xcore.xabn.xnt xcore.xcm.xm3
-+ xbias.xm20 xbias.xm23 xbias.xm26 xbias.xm29 xbias.xm32 xbias.xm36 xbias.xm38 )
-set nlvt = ( xcore.xabp.xp1 xcore.xabp.xp2 xcore.xabn.xp1 xcore.xabn.xp2 xcore.xabp.xn1 xcore.xabp.xn2
-+ xcore.xabn.xn1 xcore.xabn.xn2 xbias.xm42 )
-set pmos = ( xcore.xfc.xmt xcore.xfc.xmp1 xcore.xfc.xmp2 xcore.xcm.xmt
-+ xbias.xm22 xbias.xm25 xbias.xm28 xbias.xm31 xbias.xm37 xbias.xm41 )
-set plvt = ( xcore.xfc.xm1 xcore.xfc.xm2 xcore.xfc.xmpc1 xcore.xfc.xmpc2 xcore.xcm.xm1 xcore.xcm.xm2 xbias.xm35 )
-foreach dev $nmos
-  save @m.xdut.{$dev}.msky130_fd_pr__nfet_01v8[vds] @m.xdut.{$dev}.msky130_fd_pr__nfet_01v8[vdsat]
-end
-foreach dev $nlvt
-  save @m.xdut.{$dev}.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.{$dev}.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-end
-foreach dev $pmos
-  save @m.xdut.{$dev}.msky130_fd_pr__pfet_01v8[vds] @m.xdut.{$dev}.msky130_fd_pr__pfet_01v8[vdsat]
-end
-foreach dev $plvt
-  save @m.xdut.{$dev}.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.{$dev}.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-end
+* Core and bias devices that must saturate, read at the end of a 10 us
+* transient. Left out: switches, the enable logic, the triode bottoms M33
+* and M44 of the bias replicas, and the start-up helper, off once start-up ends.
+*@ save margin(xdut.xcore.xfc.xmt)
+*@ save margin(xdut.xcore.xfc.xm1)
+*@ save margin(xdut.xcore.xfc.xm2)
+*@ save margin(xdut.xcore.xfc.xmf1)
+*@ save margin(xdut.xcore.xfc.xmf2)
+*@ save margin(xdut.xcore.xfc.xmc1)
+*@ save margin(xdut.xcore.xfc.xmc2)
+*@ save margin(xdut.xcore.xfc.xmn1)
+*@ save margin(xdut.xcore.xfc.xmn2)
+*@ save margin(xdut.xcore.xfc.xmp1)
+*@ save margin(xdut.xcore.xfc.xmp2)
+*@ save margin(xdut.xcore.xfc.xmpc1)
+*@ save margin(xdut.xcore.xfc.xmpc2)
+*@ save margin(xdut.xcore.xabp.xp1)
+*@ save margin(xdut.xcore.xabp.xp2)
+*@ save margin(xdut.xcore.xabp.xpt)
+*@ save margin(xdut.xcore.xabp.xn1)
+*@ save margin(xdut.xcore.xabp.xn2)
+*@ save margin(xdut.xcore.xabp.xnt)
+*@ save margin(xdut.xcore.xabn.xp1)
+*@ save margin(xdut.xcore.xabn.xp2)
+*@ save margin(xdut.xcore.xabn.xpt)
+*@ save margin(xdut.xcore.xabn.xn1)
+*@ save margin(xdut.xcore.xabn.xn2)
+*@ save margin(xdut.xcore.xabn.xnt)
+*@ save margin(xdut.xcore.xcm.xmt)
+*@ save margin(xdut.xcore.xcm.xm1)
+*@ save margin(xdut.xcore.xcm.xm2)
+*@ save margin(xdut.xcore.xcm.xm3)
+*@ save margin(xdut.xbias.xm20)
+*@ save margin(xdut.xbias.xm22)
+*@ save margin(xdut.xbias.xm23)
+*@ save margin(xdut.xbias.xm25)
+*@ save margin(xdut.xbias.xm26)
+*@ save margin(xdut.xbias.xm28)
+*@ save margin(xdut.xbias.xm29)
+*@ save margin(xdut.xbias.xm31)
+*@ save margin(xdut.xbias.xm32)
+*@ save margin(xdut.xbias.xm35)
+*@ save margin(xdut.xbias.xm36)
+*@ save margin(xdut.xbias.xm37)
+*@ save margin(xdut.xbias.xm38)
+*@ save margin(xdut.xbias.xm41)
+*@ save margin(xdut.xbias.xm42)
 tran 10n 10u
 
 let last = length(time) - 1
-let margin = 10
-foreach dev $nmos
-  let m = @m.xdut.{$dev}.msky130_fd_pr__nfet_01v8[vds][last] - @m.xdut.{$dev}.msky130_fd_pr__nfet_01v8[vdsat][last]
-  echo "margin_mv $dev $&m"
-  let margin = min(margin, m)
-end
-foreach dev $nlvt
-  let m = @m.xdut.{$dev}.msky130_fd_pr__nfet_01v8_lvt[vds][last] - @m.xdut.{$dev}.msky130_fd_pr__nfet_01v8_lvt[vdsat][last]
-  echo "margin_mv $dev $&m"
-  let margin = min(margin, m)
-end
-foreach dev $pmos
-  let m = abs(@m.xdut.{$dev}.msky130_fd_pr__pfet_01v8[vds][last]) - abs(@m.xdut.{$dev}.msky130_fd_pr__pfet_01v8[vdsat][last])
-  echo "margin_mv $dev $&m"
-  let margin = min(margin, m)
-end
-foreach dev $plvt
-  let m = abs(@m.xdut.{$dev}.msky130_fd_pr__pfet_01v8_lvt[vds][last]) - abs(@m.xdut.{$dev}.msky130_fd_pr__pfet_01v8_lvt[vdsat][last])
-  echo "margin_mv $dev $&m"
-  let margin = min(margin, m)
-end
-let headroom_mv = margin * 1e3
+let headroom = 10
+*@ let headroom = min(headroom, margin(xdut.xcore.xfc.xmt)[last])
+*@ let headroom = min(headroom, margin(xdut.xcore.xfc.xm1)[last])
+*@ let headroom = min(headroom, margin(xdut.xcore.xfc.xm2)[last])
+*@ let headroom = min(headroom, margin(xdut.xcore.xfc.xmf1)[last])
+*@ let headroom = min(headroom, margin(xdut.xcore.xfc.xmf2)[last])
+*@ let headroom = min(headroom, margin(xdut.xcore.xfc.xmc1)[last])
+*@ let headroom = min(headroom, margin(xdut.xcore.xfc.xmc2)[last])
+*@ let headroom = min(headroom, margin(xdut.xcore.xfc.xmn1)[last])
+*@ let headroom = min(headroom, margin(xdut.xcore.xfc.xmn2)[last])
+*@ let headroom = min(headroom, margin(xdut.xcore.xfc.xmp1)[last])
+*@ let headroom = min(headroom, margin(xdut.xcore.xfc.xmp2)[last])
+*@ let headroom = min(headroom, margin(xdut.xcore.xfc.xmpc1)[last])
+*@ let headroom = min(headroom, margin(xdut.xcore.xfc.xmpc2)[last])
+*@ let headroom = min(headroom, margin(xdut.xcore.xabp.xp1)[last])
+*@ let headroom = min(headroom, margin(xdut.xcore.xabp.xp2)[last])
+*@ let headroom = min(headroom, margin(xdut.xcore.xabp.xpt)[last])
+*@ let headroom = min(headroom, margin(xdut.xcore.xabp.xn1)[last])
+*@ let headroom = min(headroom, margin(xdut.xcore.xabp.xn2)[last])
+*@ let headroom = min(headroom, margin(xdut.xcore.xabp.xnt)[last])
+*@ let headroom = min(headroom, margin(xdut.xcore.xabn.xp1)[last])
+*@ let headroom = min(headroom, margin(xdut.xcore.xabn.xp2)[last])
+*@ let headroom = min(headroom, margin(xdut.xcore.xabn.xpt)[last])
+*@ let headroom = min(headroom, margin(xdut.xcore.xabn.xn1)[last])
+*@ let headroom = min(headroom, margin(xdut.xcore.xabn.xn2)[last])
+*@ let headroom = min(headroom, margin(xdut.xcore.xabn.xnt)[last])
+*@ let headroom = min(headroom, margin(xdut.xcore.xcm.xmt)[last])
+*@ let headroom = min(headroom, margin(xdut.xcore.xcm.xm1)[last])
+*@ let headroom = min(headroom, margin(xdut.xcore.xcm.xm2)[last])
+*@ let headroom = min(headroom, margin(xdut.xcore.xcm.xm3)[last])
+*@ let headroom = min(headroom, margin(xdut.xbias.xm20)[last])
+*@ let headroom = min(headroom, margin(xdut.xbias.xm22)[last])
+*@ let headroom = min(headroom, margin(xdut.xbias.xm23)[last])
+*@ let headroom = min(headroom, margin(xdut.xbias.xm25)[last])
+*@ let headroom = min(headroom, margin(xdut.xbias.xm26)[last])
+*@ let headroom = min(headroom, margin(xdut.xbias.xm28)[last])
+*@ let headroom = min(headroom, margin(xdut.xbias.xm29)[last])
+*@ let headroom = min(headroom, margin(xdut.xbias.xm31)[last])
+*@ let headroom = min(headroom, margin(xdut.xbias.xm32)[last])
+*@ let headroom = min(headroom, margin(xdut.xbias.xm35)[last])
+*@ let headroom = min(headroom, margin(xdut.xbias.xm36)[last])
+*@ let headroom = min(headroom, margin(xdut.xbias.xm37)[last])
+*@ let headroom = min(headroom, margin(xdut.xbias.xm38)[last])
+*@ let headroom = min(headroom, margin(xdut.xbias.xm41)[last])
+*@ let headroom = min(headroom, margin(xdut.xbias.xm42)[last])
+let headroom_mv = headroom * 1e3
 echo "headroom_mv = $&headroom_mv"
 .endc
 .end

@@ -13,17 +13,15 @@ set num_threads=1
 op
 
 * live operating point: input-pair tail above half its 20 uA
-let itail = abs(@m.xdut.xcore.xfc.xmt.msky130_fd_pr__pfet_01v8[id])
+*@ let itail = abs(id(xdut.xcore.xfc.xmt))
 echo "itail_ua = $&itail"
 if itail < 10u
   echo "dead operating point, no figures"
   quit
 end
 
-save v(outp) v(outn) @m.xdut.xcore.xabp.xmp.msky130_fd_pr__pfet_01v8[id]
-+ @m.xdut.xcore.xabp.xmn.msky130_fd_pr__nfet_01v8[id]
-+ @m.xdut.xcore.xabn.xmp.msky130_fd_pr__pfet_01v8[id]
-+ @m.xdut.xcore.xabn.xmn.msky130_fd_pr__nfet_01v8[id]
+save v(outp) v(outn)
+*@ save id(xdut.xcore.xabp.xmp) id(xdut.xcore.xabp.xmn) id(xdut.xcore.xabn.xmp) id(xdut.xcore.xabn.xmn)
 tran 10n 10u
 let vodw = v(outp) - v(outn)
 meas tran vod avg vodw from=9u to=10u
@@ -32,12 +30,12 @@ echo "vod_mv = $&vod_mv"
 
 * quiescent current of each output device at the end of the transient
 let last = length(time) - 1
-let iq1 = abs(@m.xdut.xcore.xabp.xmp.msky130_fd_pr__pfet_01v8[id][last])
-let iq2 = abs(@m.xdut.xcore.xabp.xmn.msky130_fd_pr__nfet_01v8[id][last])
-let iq3 = abs(@m.xdut.xcore.xabn.xmp.msky130_fd_pr__pfet_01v8[id][last])
-let iq4 = abs(@m.xdut.xcore.xabn.xmn.msky130_fd_pr__nfet_01v8[id][last])
-let iq_min_ua = 1e6 * min(min(iq1, iq2), min(iq3, iq4))
-let iq_max_ua = 1e6 * max(max(iq1, iq2), max(iq3, iq4))
+*@ let iq1 = abs(id(xdut.xcore.xabp.xmp))
+*@ let iq2 = abs(id(xdut.xcore.xabp.xmn))
+*@ let iq3 = abs(id(xdut.xcore.xabn.xmp))
+*@ let iq4 = abs(id(xdut.xcore.xabn.xmn))
+let iq_min_ua = 1e6 * min(min(iq1[last], iq2[last]), min(iq3[last], iq4[last]))
+let iq_max_ua = 1e6 * max(max(iq1[last], iq2[last]), max(iq3[last], iq4[last]))
 echo "iq_min_ua = $&iq_min_ua"
 echo "iq_max_ua = $&iq_max_ua"
 .endc

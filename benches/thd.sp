@@ -20,7 +20,7 @@ set numdgt=12
 op
 
 * live operating point: input-pair tail above half its 20 uA
-let itail = abs(@m.xdut.xcore.xfc.xmt.msky130_fd_pr__pfet_01v8[id])
+*@ let itail = abs(id(xdut.xcore.xfc.xmt))
 echo "itail_ua = $&itail"
 if itail < 10u
   echo "dead operating point, no figures"

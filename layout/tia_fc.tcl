@@ -1,0 +1,477 @@
+# ------------------------------------------------------------------
+# tia_fc.tcl
+# Layout of the folded-cascode first stage
+# ------------------------------------------------------------------
+
+# ------------------------------------------------------------------
+# Floorplan (um, mirror line at x = 0)
+# ------------------------------------------------------------------
+
+# pin columns, met2 from the bottom edge
+set pins {
+    ap    {-17.5}
+    inp   {-15.0}
+    vssa  {-12.5}
+    vdda  {-10.0 10.0}
+    vbp   {-7.5 7.5}
+    enb   {-5.0}
+    vbnc  {-2.5}
+    en    {0.0}
+    vbn   {2.5}
+    vbpc  {5.0}
+    cmfb  {12.5}
+    inn   {15.0}
+    an    {17.5}
+}
+set pin_width  1.0
+set pin_height 2.5
+
+# inner met2 columns, placed between the pin columns
+set inner {
+    fp  {-16.25}
+    fn  {16.25}
+    t   {0.0}
+    t0  {-1.25 1.25}
+    lp  {-8.75}
+    ln  {8.75}
+}
+set inner_width 0.5
+
+# row centres
+set y_mf    3.0
+set y_mc    7.3
+set y_mn   11.6
+set y_pair 20.5
+set y_p1   33.7
+set y_mt   44.3
+set y_mp   50.9
+
+# tap rings on vssa, t and vdda: type  left  bottom  right  top
+set rings {
+    p  -19.2   0.6  19.2  14.0
+    n  -11.7  15.5  11.7  25.5
+    n  -11.3  27.5  11.3  53.1
+}
+
+# n-wells: left  bottom  right  top
+set wells {
+    -12.0  15.2  12.0  25.8
+    -11.6  27.2  11.6  53.4
+}
+
+# ------------------------------------------------------------------
+# Drawing helpers
+# ------------------------------------------------------------------
+
+proc rect {layer x1 y1 x2 y2} {
+    box values ${x1}um ${y1}um ${x2}um ${y2}um
+    paint $layer
+}
+
+proc square {layer x y size} {
+    set h [expr {$size / 2.0}]
+    rect $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+}
+
+# met1 wire along x, ends stretched over the end contacts
+proc bus {y x1 x2} {
+    rect metal1 [expr {$x1 - 0.1}] [expr {$y - 0.17}] [expr {$x2 + 0.1}] [expr {$y + 0.17}]
+}
+
+# li to met1
+proc mcon {x y} {
+    square mcon $x $y 0.17
+}
+
+# met1 to met2
+proc via {x y} {
+    square metal1 $x $y 0.4
+    square via1 $x $y 0.26
+}
+
+# gate pad centre above (1) or below (-1) fingers of width w
+proc gate_y {y w dir kind} {
+    set offset [expr {$kind eq "nfet" ? 0.275 : 0.32}]
+    return [expr {$y + $dir * ($w / 2.0 + $offset)}]
+}
+
+# li strip over one row of gate pads
+proc gate_strip {x1 x2 y} {
+    rect locali $x1 [expr {$y - 0.085}] $x2 [expr {$y + 0.085}]
+}
+
+# met1 wire to every met2 column of a net
+proc drop {net y} {
+    global columns reach
+    foreach x [dict get $columns $net] {
+        via $x $y
+        lappend reach($net) $y
+    }
+}
+
+# gate strip to the met2 columns of a net
+proc gate_drop {net y} {
+    global columns
+    foreach x [dict get $columns $net] {mcon $x $y}
+    drop $net $y
+}
+
+# tap ring, laid out like the generator's guard rings
+proc ring {type x1 y1 x2 y2} {
+    set diff [expr {$type eq "p" ? "psd" : "nsd"}]
+    set cont [expr {$type eq "p" ? "psc" : "nsc"}]
+    set h 0.085
+    set sides [list \
+        [list [expr {$x1 - $h}] [expr {$y1 - $h}] [expr {$x2 + $h}] [expr {$y1 + $h}] x] \
+        [list [expr {$x1 - $h}] [expr {$y2 - $h}] [expr {$x2 + $h}] [expr {$y2 + $h}] x] \
+        [list [expr {$x1 - $h}] [expr {$y1 - $h}] [expr {$x1 + $h}] [expr {$y2 + $h}] y] \
+        [list [expr {$x2 - $h}] [expr {$y1 - $h}] [expr {$x2 + $h}] [expr {$y2 + $h}] y]]
+    foreach side $sides {
+        lassign $side ax1 ay1 ax2 ay2 axis
+        rect locali $ax1 $ay1 $ax2 $ay2
+        if {$axis eq "x"} {
+            rect $cont [expr {$ax1 + 0.385}] $ay1 [expr {$ax2 - 0.385}] $ay2
+        } else {
+            rect $cont $ax1 [expr {$ay1 + 0.385}] $ax2 [expr {$ay2 - 0.385}]
+        }
+        rect $diff $ax1 $ay1 $ax2 $ay2
+    }
+}
+
+# generated device, centred at x y
+proc device {name type x y w l nf} {
+    box values 0 0 0 0
+    magic::gencell sky130::sky130_fd_pr__$type $name w $w l $l nf $nf \
+        guard 0 viasrc 0 viadrn 0 viagate 0
+    select cell $name
+    lassign [lmap v [select bbox] {magic::i2u $v}] x1 y1 x2 y2
+    set dx [expr {$x - ($x1 + $x2) / 2}]
+    set dy [expr {$y - ($y1 + $y2) / 2}]
+    if {$dx != 0} {move [expr {$dx < 0 ? "w" : "e"}] [expr {abs($dx)}]um}
+    if {$dy != 0} {move [expr {$dy < 0 ? "s" : "n"}] [expr {abs($dy)}]um}
+    select clear
+}
+
+# source/drain column centres of a device centred at x
+proc columns_of {x l nf} {
+    set pitch [expr {$l + 0.29}]  ;# generator finger pitch
+    set list {}
+    for {set k 0} {$k <= $nf} {incr k} {
+        lappend list [expr {$x + ($k - $nf / 2.0) * $pitch}]
+    }
+    return $list
+}
+
+# ------------------------------------------------------------------
+# Start
+# ------------------------------------------------------------------
+
+drc off
+load tia_fc
+
+# The empty start-up cell is deleted because writeall cannot save it.
+cellname delete (UNNAMED)
+
+# A rerun must not keep shapes from an earlier tia_fc.mag in the folder.
+box values -1000um -1000um 1000um 1000um
+select area
+delete
+select clear
+
+set columns [dict merge $pins $inner]
+
+foreach {x1 y1 x2 y2} $wells {
+    rect nwell $x1 $y1 $x2 $y2
+}
+foreach {type x1 y1 x2 y2} $rings {
+    ring $type $x1 $y1 $x2 $y2
+}
+
+# ------------------------------------------------------------------
+# Fixed sinks MF1/MF2
+# ------------------------------------------------------------------
+
+# unit  x  drain  drain column (0 left, 1 right)
+set mf_units {
+    MF1a  -13.5  fp  1
+    MF2a   -4.5  fn  1
+    MF1b    4.5  fp  0
+    MF2b   13.5  fn  0
+}
+set y_vssa [expr {$y_mf + 0.6}]
+set y_fp   $y_mf
+set y_fn   [expr {$y_mf - 0.6}]
+
+foreach {name x drain side} $mf_units {
+    device $name nfet_01v8 $x $y_mf 2.5 8 1
+    set cols [columns_of $x 8 1]
+    mcon [lindex $cols $side] [set y_$drain]
+    mcon [lindex $cols [expr {1 - $side}]] $y_vssa
+}
+bus $y_vssa -19.25 19.25
+bus $y_fp   -16.25  0.45
+bus $y_fn    -0.45 16.25
+mcon -19.2 $y_vssa
+mcon  19.2 $y_vssa
+drop vssa $y_vssa
+drop fp $y_fp
+drop fn $y_fn
+set y_vbn [gate_y $y_mf 2.5 1 nfet]
+gate_strip -17.5 17.5 $y_vbn
+gate_drop vbn $y_vbn
+
+# ------------------------------------------------------------------
+# CMFB sinks MC1/MC2
+# ------------------------------------------------------------------
+
+# unit  x  drain
+set mc_units {
+    MC1a  -13.95  fp
+    MC2a   -4.65  fn
+    MC1b    4.65  fp
+    MC2b   13.95  fn
+}
+set y_vssa [expr {$y_mc + 0.6}]
+set y_fp   $y_mc
+set y_fn   [expr {$y_mc - 0.6}]
+
+foreach {name x drain} $mc_units {
+    device $name nfet_01v8 $x $y_mc 3 4 2
+    lassign [columns_of $x 4 2] left middle right
+    mcon $left   $y_vssa
+    mcon $right  $y_vssa
+    mcon $middle [set y_$drain]
+}
+bus $y_vssa -19.25 19.25
+bus $y_fp   -16.25  4.75
+bus $y_fn    -4.75 16.25
+mcon -19.2 $y_vssa
+mcon  19.2 $y_vssa
+drop vssa $y_vssa
+drop fp $y_fp
+drop fn $y_fn
+set y_cmfb [gate_y $y_mc 3 1 nfet]
+gate_strip -18.1 18.1 $y_cmfb
+gate_drop cmfb $y_cmfb
+
+# ------------------------------------------------------------------
+# nMOS cascodes MN1/MN2
+# ------------------------------------------------------------------
+
+set y_fold [expr {$y_mn - 0.6}]
+set y_out  [expr {$y_mn + 0.6}]
+
+foreach {name x fold out} {MN1 -3.0 fp ap  MN2 3.0 fn an} {
+    device $name nfet_01v8 $x $y_mn 2.5 0.5 2
+    lassign [columns_of $x 0.5 2] left middle right
+    mcon $left   $y_fold
+    mcon $right  $y_fold
+    mcon $middle $y_out
+    drop $fold $y_fold
+    drop $out  $y_out
+}
+bus $y_fold -16.25 -2.11
+bus $y_fold   2.11 16.25
+bus $y_out  -17.5  -2.9
+bus $y_out    2.9  17.5
+set y_vbnc [gate_y $y_mn 2.5 1 nfet]
+gate_strip -3.645 3.645 $y_vbnc
+gate_drop vbnc $y_vbnc
+
+# ------------------------------------------------------------------
+# Input pair M1/M2
+# ------------------------------------------------------------------
+
+# Common centroid ABBABAAB with a dummy at each end. Mirroring the row
+# about x = 0 swaps A and B.
+# unit  x  gate  drain
+set pair_units {
+    MD1   -9.9  t    t
+    M1a   -7.7  inp  fp
+    M2a   -5.5  inn  fn
+    M2b   -3.3  inn  fn
+    M1b   -1.1  inp  fp
+    M2c    1.1  inn  fn
+    M1c    3.3  inp  fp
+    M1d    5.5  inp  fp
+    M2d    7.7  inn  fn
+    MD2    9.9  t    t
+}
+set y_t     [list [expr {$y_pair - 2.4}] [expr {$y_pair + 2.4}]]
+set y_fp    [expr {$y_pair + 0.6}]
+set y_fn    [expr {$y_pair - 0.6}]
+set y_inp   [gate_y $y_pair 7.5  1 pfet]
+set y_inn   [gate_y $y_pair 7.5 -1 pfet]
+
+foreach {name x gate drain} $pair_units {
+    device $name pfet_01v8_lvt $x $y_pair 7.5 0.5 2
+    lassign [columns_of $x 0.5 2] left middle right
+    gate_strip [expr {$x - 0.645}] [expr {$x + 0.645}] $y_inp
+    gate_strip [expr {$x - 0.645}] [expr {$x + 0.645}] $y_inn
+    foreach y $y_t {
+        mcon $left  $y
+        mcon $right $y
+    }
+    if {$drain eq "t"} {
+        foreach y $y_t {mcon $middle $y}
+    } else {
+        mcon $middle [set y_$drain]
+    }
+    if {$gate ne "t"} {
+        mcon $x [set y_$gate]
+    }
+}
+
+# dummy gates to the ring
+gate_strip -11.785 -9.255 $y_inp
+gate_strip   9.255 11.785 $y_inp
+
+foreach y $y_t {
+    bus $y -11.75 11.75
+    mcon -11.7 $y
+    mcon  11.7 $y
+}
+drop t [lindex $y_t 1]
+bus $y_fp  -16.25  8.0
+bus $y_fn   -8.0  16.25
+bus $y_inp -15.0   5.6
+bus $y_inn  -5.6  15.0
+drop fp  $y_fp
+drop fn  $y_fn
+drop inp $y_inp
+drop inn $y_inn
+
+# The inn column is drawn as tall as the inp column to give ap and an
+# the same neighbours.
+lappend reach(inn) $y_inp
+
+# ------------------------------------------------------------------
+# pMOS cascodes MPC1/MPC2 and switch MS
+# ------------------------------------------------------------------
+
+set y_load [expr {$y_p1 + 0.6}]
+set y_out  [expr {$y_p1 - 0.6}]
+set y_vbpc [gate_y $y_p1 4   1 pfet]
+set y_enb  [gate_y $y_p1 10 -1 pfet]
+
+foreach {name x load out} {MPC1 -6.0 lp ap  MPC2 6.0 ln an} {
+    device $name pfet_01v8_lvt $x $y_p1 4 0.5 2
+    lassign [columns_of $x 0.5 2] left middle right
+    mcon $left   $y_load
+    mcon $right  $y_load
+    mcon $middle $y_out
+    gate_strip [expr {$x - 0.645}] [expr {$x + 0.645}] $y_vbpc
+    mcon $x $y_vbpc
+    drop $load $y_load
+    drop $out  $y_out
+}
+bus $y_load -8.75 -5.11
+bus $y_load  5.11  8.75
+bus $y_out -17.5  -5.9
+bus $y_out   5.9  17.5
+bus $y_vbpc -6.7   6.7
+drop vbpc $y_vbpc
+
+# The switch is drawn as one finger because at L = 0.15 the generator
+# puts the gate contacts of neighbouring fingers on opposite ends.
+device MS pfet_01v8 0.0 $y_p1 10 0.15 1
+lassign [columns_of 0.0 0.15 1] source drain
+mcon $source $y_load
+mcon $drain  $y_out
+mcon 0.0 $y_enb
+bus $y_load -1.6 1.6
+bus $y_out  -0.4 0.4
+bus $y_enb  -5.0 0.05
+drop t0  $y_load
+drop t   $y_out
+drop enb $y_enb
+
+# ------------------------------------------------------------------
+# Tail MT
+# ------------------------------------------------------------------
+
+set y_vdda [expr {$y_mt + 1.5}]
+set y_t0   [expr {$y_mt - 1.5}]
+set y_vbp  [gate_y $y_mt 8 1 pfet]
+
+device MT pfet_01v8 0.0 $y_mt 8 2 4
+foreach x [columns_of 0.0 2 4] net {vdda t0 vdda t0 vdda} {
+    mcon $x [set y_$net]
+}
+bus $y_vdda -11.35 11.35
+bus $y_t0    -2.4   2.4
+mcon -11.3 $y_vdda
+mcon  11.3 $y_vdda
+drop vdda $y_vdda
+drop t0   $y_t0
+gate_strip -4.435 4.435 $y_vbp
+mcon -3.435 $y_vbp
+mcon  3.435 $y_vbp
+bus $y_vbp -7.5 -3.3
+bus $y_vbp  3.3  7.5
+drop vbp $y_vbp
+
+# ------------------------------------------------------------------
+# pMOS loads MP1/MP2
+# ------------------------------------------------------------------
+
+set y_vdda [expr {$y_mp + 0.6}]
+set y_lp   $y_mp
+set y_ln   [expr {$y_mp - 0.6}]
+
+foreach {name x drain} {MP1a -7.8 lp  MP2a -2.6 ln  MP1b 2.6 lp  MP2b 7.8 ln} {
+    device $name pfet_01v8 $x $y_mp 2 2 2
+    lassign [columns_of $x 2 2] left middle right
+    mcon $left   $y_vdda
+    mcon $right  $y_vdda
+    mcon $middle [set y_$drain]
+}
+bus $y_vdda -11.35 11.35
+bus $y_lp    -8.75  2.7
+bus $y_ln    -2.7   8.75
+mcon -11.3 $y_vdda
+mcon  11.3 $y_vdda
+drop vdda $y_vdda
+drop lp   $y_lp
+drop ln   $y_ln
+set y_vbp [gate_y $y_mp 2 1 pfet]
+gate_strip -9.945 9.945 $y_vbp
+gate_drop vbp $y_vbp
+
+# ------------------------------------------------------------------
+# Columns and pins
+# ------------------------------------------------------------------
+
+dict for {net xs} $inner {
+    set ys [lsort -real $reach($net)]
+    set bottom [expr {[lindex $ys 0] - 0.25}]
+    set top    [expr {[lindex $ys end] + 0.25}]
+    set h [expr {$inner_width / 2}]
+    foreach x $xs {
+        rect metal2 [expr {$x - $h}] $bottom [expr {$x + $h}] $top
+    }
+}
+
+# en has nothing inside on it and gets a bare stub
+foreach {net xs} $pins {
+    set top $pin_height
+    if {[info exists reach($net)]} {
+        set top [expr {max($top, [lindex [lsort -real $reach($net)] end] + 0.25)}]
+    }
+    set h [expr {$pin_width / 2}]
+    foreach x $xs {
+        rect metal2 [expr {$x - $h}] 0 [expr {$x + $h}] $top
+        box values [expr {$x - $h}]um 0 [expr {$x + $h}]um ${pin_height}um
+        label $net c metal2
+        port make
+    }
+}
+
+# ------------------------------------------------------------------
+# Save
+# ------------------------------------------------------------------
+
+select top cell
+save tia_fc
+writeall force
+quit -noprompt

@@ -1,0 +1,289 @@
+# ------------------------------------------------------------------
+# probes.py
+# Runs a bench deck with device probes resolved
+# ------------------------------------------------------------------
+"""Runs a bench deck whose device probes are named by schematic path.
+
+Sign-off renumbers the devices of an extracted netlist, so a deck cannot
+name `@m.xdut.xcore.xfc.xmt...[id]` once the core is drawn. A deck run by
+this script names a device by its schematic path instead, in lines that
+start with `*@`:
+
+    *@ save id(xdut.xcore.xfc.xmt) vds(xdut.xbias.xm36) vdsat(xdut.xbias.xm36)
+    *@ let itail = abs(id(xdut.xcore.xfc.xmt))
+    *@ let room = margin(xdut.xbias.xm36)
+
+id() is the sum of the drain currents of every unit drawn for the device,
+vds() and vdsat() are those of its first unit, and margin() is the smallest
+|V_DS| - |V_DSAT| over its units. An index after the call, as in
+id(xdut.xcore.xfc.xmt)[last], applies to every vector inside it. Where a cell of the run holds its
+schematic hierarchy, a path leads to one device. Where a cell is flat, as
+an extracted one is, the device is found by its model and its gate, drain
+and source nets, which the schematic netlists give.
+
+The script is a sign-off command bench: it builds the deck from
+$SIGNOFF_HEADER, $SIGNOFF_NETLIST and the bench deck with its includes
+(leaving out the cells that the netlist supplies), runs ngspice in
+$SIGNOFF_DIR and prints its output. It exits non-zero when ngspice fails or
+reports an error.
+"""
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+KIT = "sky130_fd_pr__"
+
+# schematic netlists of the cells, from the project's root
+SCHEMATICS = ["build/xschem/*.spice", "spice/tia_core.spice", "spice/tia.spice"]
+
+
+class ProbeError(Exception):
+    pass
+
+
+# ------------------------------------------------------------------
+# Netlists
+# ------------------------------------------------------------------
+
+def logical_lines(text):
+    lines = []
+    for raw in text.splitlines():
+        if raw.startswith("+") and lines:
+            lines[-1] += " " + raw[1:]
+        else:
+            lines.append(raw)
+    return lines
+
+
+def read_subckts(text):
+    """Subcircuits of a netlist as {name: (ports, [fields of each x line])}."""
+    subckts = {}
+    current = None
+    for line in logical_lines(text):
+        line = re.sub(r"'[^']*'|\{[^}]*\}", "0", line.split("$")[0])
+        fields = line.lower().split()
+        if not fields or fields[0].startswith("*"):
+            continue
+        if fields[0] == ".subckt":
+            current = fields[1]
+            subckts[current] = ([f for f in fields[2:] if "=" not in f], [])
+        elif fields[0] == ".ends":
+            current = None
+        elif fields[0][0] == "x":
+            subckts.setdefault(current, ([], []))[1].append(fields)
+    return subckts
+
+
+def element(fields):
+    """Name, nets and subcircuit of an x line, parameters left out."""
+    words = [word for word in fields if "=" not in word]
+    if len(words) < 2:
+        raise ProbeError(f"unreadable element {' '.join(fields)}")
+    return words[0], words[1:-1], words[-1]
+
+
+def read_schematics(root):
+    subckts = {}
+    for pattern in SCHEMATICS:
+        for path in sorted(Path(root).glob(pattern)):
+            subckts.update(read_subckts(path.read_text()))
+    if not subckts:
+        raise ProbeError(f"no schematic netlists under {root}")
+    return subckts
+
+
+# ------------------------------------------------------------------
+# Resolution of a schematic path
+# ------------------------------------------------------------------
+
+def schematic_nets(schematics, cell, path):
+    """Model and drain, gate, source nets of a device, as flat net names of cell."""
+    mapping = None
+    prefix = ""
+    for depth, name in enumerate(path):
+        if cell not in schematics:
+            raise ProbeError(f"no schematic of {cell}")
+        found = [fields for fields in schematics[cell][1] if element(fields)[0] == name]
+        if not found:
+            raise ProbeError(f"{name} is not in the schematic of {cell}")
+        _, nets, subckt = element(found[0])
+        flat = [mapping[net] if mapping and net in mapping else prefix + net for net in nets]
+        if depth == len(path) - 1:
+            if not subckt.startswith(KIT) or len(flat) < 3:
+                raise ProbeError(f"{'.'.join(path)} is not a kit device")
+            return subckt, flat[0], flat[1], flat[2]
+        ports = schematics.get(subckt, (None, None))[0]
+        if ports is None or len(ports) != len(flat):
+            raise ProbeError(f"ports of {subckt} do not match {name}")
+        mapping = dict(zip(ports, flat))
+        prefix += name + "_"
+        cell = subckt
+
+
+def resolve(deck, schematics, path):
+    """ngspice names of the units that make up the device at a schematic path."""
+    names = path.lower().split(".")
+    walked = []
+    current = None
+    for depth, name in enumerate(names):
+        if current is not None and current not in deck:
+            raise ProbeError(f"{current} is not defined in the run")
+        found = [fields for fields in deck[current][1] if element(fields)[0] == name]
+        if not found:
+            if current is None:
+                raise ProbeError(f"{name} is not an instance of the bench")
+            break
+        _, _, subckt = element(found[0])
+        walked.append(name)
+        if depth == len(names) - 1:
+            if not subckt.startswith(KIT):
+                raise ProbeError(f"{path} is a cell, not a device")
+            return [f"m.{'.'.join(walked)}.m{subckt}"]
+        if subckt.startswith(KIT) or subckt not in deck:
+            raise ProbeError(f"{name} in {path} is not a cell of the run")
+        current = subckt
+
+    # a flat cell: the units are found by model and nets
+    model, drain, gate, source = schematic_nets(schematics, current, names[len(walked):])
+    units = []
+    for fields in deck[current][1]:
+        name, nets, subckt = element(fields)
+        if subckt == model and len(nets) >= 3 and nets[1] == gate \
+                and {nets[0], nets[2]} == {drain, source}:
+            units.append(f"m.{'.'.join(walked + [name])}.m{subckt}")
+    if not units:
+        raise ProbeError(f"no unit of {path} ({model}, gate {gate}, drain {drain}, "
+                         f"source {source}) in {current}")
+    return units
+
+
+# ------------------------------------------------------------------
+# Directives
+# ------------------------------------------------------------------
+
+CALL = re.compile(r"\b(id|vds|vdsat|margin)\(([\w.]+)\)(\[\w+\])?")
+
+
+def expand(line, units):
+    """ngspice text of one *@ directive."""
+    body = line[2:].strip()
+    keyword = body.split()[0] if body else ""
+    if keyword not in ("save", "let"):
+        raise ProbeError(f"unknown directive {line.strip()!r}")
+
+    def vector(match):
+        kind, path, index = match.groups()
+        index = index or ""
+        found = units(path)
+        if kind == "id":
+            return "(" + " + ".join(f"@{unit}[id]{index}" for unit in found) + ")"
+        if kind in ("vds", "vdsat"):
+            return f"@{found[0]}[{kind}]{index}"
+        terms = [f"(abs(@{unit}[vds]{index}) - abs(@{unit}[vdsat]{index}))" for unit in found]
+        text = terms[-1]
+        for term in reversed(terms[:-1]):
+            text = f"min({term}, {text})"
+        return text
+
+    if keyword == "save":
+        saved = []
+        for match in CALL.finditer(body):
+            kind, path, _ = match.groups()
+            kinds = ["vds", "vdsat"] if kind == "margin" else [kind]
+            saved += [f"@{unit}[{k}]" for unit in units(path) for k in kinds]
+        if not saved:
+            raise ProbeError(f"nothing to save in {line.strip()!r}")
+        return "save " + " ".join(saved)
+    return CALL.sub(vector, body)
+
+
+# ------------------------------------------------------------------
+# Deck
+# ------------------------------------------------------------------
+
+def inline(path, root, supplied, seen=()):
+    """Deck text with $ROOT includes read in and supplied cells left out."""
+    path = Path(path)
+    if path in seen:
+        raise ProbeError(f"{path} includes itself")
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise ProbeError(f"cannot read {path}: {error.strerror}")
+    out = []
+    skipping = False
+    for line in text.splitlines():
+        words = line.split()
+        lower = [word.lower() for word in words]
+        if lower[:1] == [".include"] and len(words) == 2 and words[1].startswith("$ROOT/"):
+            out.append(inline(Path(root) / words[1][6:], root, supplied, seen + (path,)))
+        elif lower[:1] == [".subckt"] and len(lower) > 1 and lower[1] in supplied:
+            skipping = True
+        elif skipping:
+            skipping = lower[:1] != [".ends"]
+        elif lower[:1] != [".end"]:
+            out.append(line)
+    return "\n".join(out)
+
+
+def build(deck_path, root, header, netlist, folder):
+    netlist_text = Path(netlist).read_text()
+    supplied = set(read_subckts(netlist_text))
+    title = Path(deck_path).read_text().splitlines()[0]
+    body = inline(deck_path, root, supplied)
+    body = body.split("\n", 1)[1] if "\n" in body else ""
+
+    # d_cosim modules are linked into the run folder, since ngspice lowercases the path
+    for module in set(re.findall(r'"\$ROOT/([^"]+)"', body)):
+        link = Path(folder) / Path(module).name
+        if not link.exists():
+            link.symlink_to(Path(root).resolve() / module)
+        body = body.replace(f'"$ROOT/{module}"', f'"{link.name}"')
+    if "$ROOT" in body:
+        raise ProbeError("a $ROOT reference is left that is not an include or a module")
+
+    deck = read_subckts(body)
+    deck.update(read_subckts(netlist_text))
+    schematics = read_schematics(root)
+    for name, cell in schematics.items():
+        deck.setdefault(name, cell)
+    cache = {}
+    units = lambda path: cache.setdefault(path, resolve(deck, schematics, path))
+
+    lines = []
+    for line in logical_lines(body):
+        lines.append(expand(line, units) if line.startswith("*@") else line)
+    return "\n".join([title, f".include {header}", f".include {netlist}", *lines, ".end", ""])
+
+
+def main():
+    if len(sys.argv) != 2:
+        sys.exit("usage: probes.py DECK")
+    try:
+        folder = os.environ["SIGNOFF_DIR"]
+        header = os.environ["SIGNOFF_HEADER"]
+        netlist = os.environ["SIGNOFF_NETLIST"]
+    except KeyError as missing:
+        sys.exit(f"probes: {missing} is not set; run this as a sign-off command bench")
+    try:
+        text = build(sys.argv[1], os.getcwd(), header, netlist, folder)
+    except (ProbeError, OSError) as error:
+        sys.exit(f"probes: {error}")
+    deck = Path(folder) / "run.sp"
+    deck.write_text(text)
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, text=True,
+                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
+    (Path(folder) / "run.log").write_text(result.stdout)
+    print(result.stdout)
+    errors = [line for line in result.stdout.splitlines()
+              if re.match(r"\s*error\b", line, re.I) or "Error:" in line]
+    if result.returncode != 0 or errors:
+        sys.exit(f"probes: ngspice failed ({result.returncode}): "
+                 f"{errors[0].strip() if errors else 'see run.log'}")
+
+
+if __name__ == "__main__":
+    main()
