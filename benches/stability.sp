@@ -1,25 +1,24 @@
 * stability: loop gain of the differential and common-mode loops
 * ------------------------------------------------------------------
 * stability.sp
-* Return ratios at three breaks, and a step transient
+* Return ratios at the output and input breaks, and step transients
 * ------------------------------------------------------------------
 
 .include $ROOT/benches/fixture.spice
+.include $ROOT/spice/tia_core.spice
 
-* The TIA is assembled here from its cells, wired as tia_core and tia, so that
-* injection sources can sit at the amplifier inputs and on the cmfb net. The
-* output break uses the drain node d inside each class-AB stage, which every
-* loop passes through, the local loop through Cc included.
-.param vop=0 von=0 iop=0 ion=0 vip=0 vin=0 iip=0 iin=0 vcb=0 icb=0 step=0 kickp=0 kickn=0
+* The core is one cell here, as drawn. The output break sits across the output
+* wire of each class-AB stage, between its drain node d and out, which the
+* drawn core keeps apart because that wire is drawn in rmetal1. The source in
+* series with the wire's resistor fixes the voltage across it, so the wire
+* carries no loop signal of its own. The input break sits at the core's inputs.
+.param vop=0 von=0 iop=0 ion=0 vip=0 vin=0 iip=0 iin=0 step=0 kickp=0 kickn=0
 
 vdd    vdda 0 {vdd}
 vbias  bias_en 0 {vccd}
 vstart startup 0 0
 xbias  vdda 0 ibias bias_en startup en enb hold holdb vbp vbpc vbnc vbn vbcm vrab vbea tia_bias
-xfc    vdda 0 gatep gaten ap an cmfbg vbp vbpc vbnc vbn en enb tia_fc
-xabp   vdda 0 ap outp vrab vbea en enb hold holdb tia_classab
-xabn   vdda 0 an outn vrab vbea en enb hold holdb tia_classab
-xcm    vdda 0 outp outn vcm cmfb vbcm en enb hold holdb tia_cmfb
+xcore  vdda 0 gatep gaten outp outn vcm vbp vbpc vbnc vbn vbcm vrab vbea en enb hold holdb tia_core
 xfbp   inp outn 0 tia_fbnet
 xfbn   inn outp 0 tia_fbnet
 xfix   vdda inp inn outp outn vcm ibias tia_fixture
@@ -29,16 +28,14 @@ iin  inn inp dc 0 pulse(0 {step} 2u 10n 10n 10u 20u)
 rsrc inp inn 100meg
 
 * injection: series sources from the returning side to the driven side, currents into the driven node
-vbop outp xabp.d dc 0 ac {vop} pulse(0 {kickp} 2u 10n 10n 10u 20u)
-vbon outn xabn.d dc 0 ac {von} pulse(0 {kickn} 2u 10n 10n 10u 20u)
+*@ vbop outp node(xcore.xabp.d) dc 0 ac {vop} pulse(0 {kickp} 2u 10n 10n 10u 20u)
+*@ vbon outn node(xcore.xabn.d) dc 0 ac {von} pulse(0 {kickn} 2u 10n 10n 10u 20u)
 ibop 0 outp dc 0 ac {iop}
 ibon 0 outn dc 0 ac {ion}
 vbip gatep inp dc 0 ac {vip}
 vbin gaten inn dc 0 ac {vin}
 ibip 0 gatep dc 0 ac {iip}
 ibin 0 gaten dc 0 ac {iin}
-vbcb cmfbg cmfb dc 0 ac {vcb}
-ibcb 0 cmfbg dc 0 ac {icb}
 
 .control
 set num_threads=1
@@ -48,7 +45,7 @@ set numdgt=12
 op
 
 * live operating point: input-pair tail above half its 20 uA
-let itail = abs(@m.xfc.xmt.msky130_fd_pr__pfet_01v8[id])
+*@ let itail = abs(id(xcore.xfc.xmt))
 echo "itail_ua = $&itail"
 if itail < 10u
   echo "dead operating point, no figures"
@@ -60,7 +57,7 @@ alterparam vop=1
 alterparam von=-1
 reset
 ac dec 100 0.1 1g
-let tv = -(v(xabp.d) - v(xabn.d)) / (v(outp) - v(outn))
+*@ let tv = -(v(node(xcore.xabp.d)) - v(node(xcore.xabn.d))) / (v(outp) - v(outn))
 alterparam vop=0
 alterparam von=0
 alterparam iop=1
@@ -79,7 +76,7 @@ alterparam vop=1
 alterparam von=1
 reset
 ac dec 100 0.1 1g
-let tv = -(v(xabp.d) + v(xabn.d)) / (v(outp) + v(outn))
+*@ let tv = -(v(node(xcore.xabp.d)) + v(node(xcore.xabn.d))) / (v(outp) + v(outn))
 alterparam vop=0
 alterparam von=0
 alterparam iop=1
@@ -110,24 +107,9 @@ let ti = iy / (2 - iy)
 let t = (ac5.tv * ti - 1) / (ac5.tv + ti + 2)
 wrdata lg_in_dm.dat t
 
-* common-mode loop broken on the cmfb net
+* small steps: ringing left 3 us after the edge, as a share of the step
 alterparam iip=0
 alterparam iin=0
-alterparam vcb=1
-reset
-ac dec 100 0.1 1g
-let tv = -v(cmfb) / v(cmfbg)
-alterparam vcb=0
-alterparam icb=1
-reset
-ac dec 100 0.1 1g
-let iy = i(vbcb)
-let ti = iy / (1 - iy)
-let t = (ac7.tv * ti - 1) / (ac7.tv + ti + 2)
-wrdata lg_cmfb_cm.dat t
-
-* small steps: ringing left 3 us after the edge, as a share of the step
-alterparam icb=0
 alterparam step=0.5u
 reset
 tran 5n 7u

@@ -16,7 +16,9 @@ start with `*@`:
 id() is the sum of the drain currents of every unit drawn for the device,
 vds() and vdsat() are those of its first unit, and margin() is the smallest
 |V_DS| - |V_DSAT| over its units. An index after the call, as in
-id(xdut.xcore.xfc.xmt)[last], applies to every vector inside it. Where a cell of the run holds its
+id(xdut.xcore.xfc.xmt)[last], applies to every vector inside it. node()
+names a net by its schematic path, as xcore.xabp.d, which a flat cell
+calls xcore.xabp_d; it may stand in any *@ line, an element line too. Where a cell of the run holds its
 schematic hierarchy, a path leads to one device. Where a cell is flat, as
 an extracted one is, the device is found by its model and its gate, drain
 and source nets, which the schematic netlists give.
@@ -164,19 +166,43 @@ def resolve(deck, schematics, path):
 # Directives
 # ------------------------------------------------------------------
 
-CALL = re.compile(r"\b(id|vds|vdsat|margin)\(([\w.]+)\)(\[\w+\])?")
+CALL = re.compile(r"\b(id|vds|vdsat|margin|node)\(([\w.]+)\)(\[\w+\])?")
 
 
-def expand(line, units):
-    """ngspice text of one *@ directive."""
+def resolve_node(deck, path):
+    """ngspice name of a net at a schematic path, such as xcore.xabp.d."""
+    names = path.lower().split(".")
+    walked = []
+    current = None
+    for name in names[:-1]:
+        found = [fields for fields in deck.get(current, ([], []))[1]
+                 if element(fields)[0] == name]
+        if not found:
+            break
+        subckt = element(found[0])[2]
+        if subckt not in deck or subckt.startswith(KIT):
+            raise ProbeError(f"{name} in {path} is not a cell of the run")
+        walked.append(name)
+        current = subckt
+    if not walked:
+        raise ProbeError(f"{path} does not start at an instance of the bench")
+    return ".".join(walked) + "." + "_".join(names[len(walked):])
+
+
+def expand(line, units, node=None):
+    """ngspice text of one *@ line: a save, a let or any line with node() calls."""
     body = line[2:].strip()
     keyword = body.split()[0] if body else ""
-    if keyword not in ("save", "let"):
+    if keyword not in ("save", "let") and not re.search(r"\bnode\(", body):
         raise ProbeError(f"unknown directive {line.strip()!r}")
 
     def vector(match):
         kind, path, index = match.groups()
         index = index or ""
+        if kind == "node":
+            if node is None:
+                raise ProbeError(f"no netlist to find {path} in")
+            return node(path) + index
         found = units(path)
         if kind == "id":
             return "(" + " + ".join(f"@{unit}[id]{index}" for unit in found) + ")"
@@ -192,6 +218,9 @@ def expand(line, units):
         saved = []
         for match in CALL.finditer(body):
             kind, path, _ = match.groups()
+            if kind == "node":
+                saved.append(f"v({node(path)})")
+                continue
             kinds = ["vds", "vdsat"] if kind == "margin" else [kind]
             saved += [f"@{unit}[{k}]" for unit in units(path) for k in kinds]
         if not saved:
@@ -253,9 +282,10 @@ def build(deck_path, root, header, netlist, folder):
     cache = {}
     units = lambda path: cache.setdefault(path, resolve(deck, schematics, path))
 
+    node = lambda path: resolve_node(deck, path)
     lines = []
     for line in logical_lines(body):
-        lines.append(expand(line, units) if line.startswith("*@") else line)
+        lines.append(expand(line, units, node) if line.startswith("*@") else line)
     return "\n".join([title, f".include {header}", f".include {netlist}", *lines, ".end", ""])
 
 
