@@ -9,9 +9,9 @@ XSCHEMRC := xschem/xschemrc
 CELLS    := tia_bias tia_fc tia_classab tia_cmfb tia_fbnet
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all setup netlists cosim characterise test unit clean mismatch-records
+.PHONY: all setup netlists core layout cosim characterise test unit clean mismatch-records
 
-all: netlists cosim
+all: netlists core layout cosim
 
 # ------------------------------------------------------------------
 # Leaf cells
@@ -25,6 +25,34 @@ build/xschem/%.spice: xschem/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' \
 	    -o $(@D) -N $(@F) $<
 	@test -s $@
+
+# ------------------------------------------------------------------
+# Amplifier core: schematic and layout
+# ------------------------------------------------------------------
+
+CORE_CELLS := tia_fc tia_classab tia_cmfb
+CORE_NET   := build/core/tia_core.spice
+CORE_MAG   := build/layout/tia_core.mag
+MAGIC      := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+core: $(CORE_NET)
+
+# the drawn core's schematic: its three leaf cells and the level that wires them
+$(CORE_NET): $(CORE_CELLS:%=build/xschem/%.spice) spice/tia_core.spice
+	@mkdir -p $(@D)
+	cat $^ > $@
+
+layout: $(CORE_MAG)
+
+# The blocks run one after another, because they share the generated device
+# cells; Magic exits 0 on a script error, so each run must leave its cell.
+$(CORE_MAG): $(CORE_CELLS:%=layout/%.tcl) layout/tia_core.tcl
+	@mkdir -p $(@D)
+	rm -f $(@D)/*.mag
+	for cell in $(CORE_CELLS) tia_core; do \
+	    (cd $(@D) && $(MAGIC) ../../layout/$$cell.tcl > $$cell.log 2>&1) || exit 1; \
+	    test -s $(@D)/$$cell.mag || { cat $(@D)/$$cell.log; exit 1; }; \
+	done
 
 # ------------------------------------------------------------------
 # Sequencer for d_cosim
@@ -47,6 +75,7 @@ setup:
 	tools/setup
 
 characterise: setup all
+	signoff run signoff/core.toml
 	signoff run signoff/tia.toml
 
 unit: setup all

@@ -5,6 +5,11 @@
 * ------------------------------------------------------------------
 
 .include $ROOT/benches/fixture.spice
+.include $ROOT/build/xschem/tia_bias.spice
+
+* The stage alone is taken from its schematic, since the drawn core holds
+* both stages and cannot be cut between them.
+.include $ROOT/build/xschem/tia_classab.spice
 
 .param drive=10m
 

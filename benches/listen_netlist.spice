@@ -4,7 +4,8 @@
 * ------------------------------------------------------------------
 
 .include $ROOT/benches/fixture.spice
-.include $ROOT/spice/tia_core.spice
+.include $ROOT/build/xschem/tia_bias.spice
+.include $ROOT/build/xschem/tia_fbnet.spice
 .include $ROOT/spice/tia.spice
 
 vdd    vdda 0 {vdd}

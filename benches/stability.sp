@@ -5,7 +5,8 @@
 * ------------------------------------------------------------------
 
 .include $ROOT/benches/fixture.spice
-.include $ROOT/spice/tia_core.spice
+.include $ROOT/build/xschem/tia_bias.spice
+.include $ROOT/build/xschem/tia_fbnet.spice
 
 * The core is one cell here, as drawn. The output break sits across the output
 * wire of each class-AB stage, between its drain node d and out, which the

@@ -5,6 +5,8 @@
 * ------------------------------------------------------------------
 
 .include $ROOT/benches/fixture.spice
+.include $ROOT/build/xschem/tia_bias.spice
+.include $ROOT/build/xschem/tia_fbnet.spice
 .include $ROOT/build/xschem/tia_fc.spice
 .include $ROOT/build/xschem/tia_classab.spice
 .include $ROOT/build/xschem/tia_cmfb.spice

@@ -7,8 +7,8 @@
 gainwake-tia design notes
 ==================================
 
-Each note records a failure met while the first transistor-level circuit was
-built, with its cause and the fix. Every figure comes from a transistor-level
+Each note records a failure met while the transistor-level circuit was built
+and drawn, with its cause and the fix. Every figure comes from a transistor-level
 simulation at the corner named. Notes 1 to 4 come from development decks in
 plain SPICE, with ideal bias references, run before the leaf cells were drawn
 in xschem; those decks are not kept. The other notes come from
@@ -113,3 +113,39 @@ amplifier gain to about 1.7 and raises the gate poles. The margin became
 fell from -66 dB to -48 dB at tt and is -40 dB at ff. At 75 kohm the margin
 reached 62 degrees but the HD3 at ff fell to -36 dB, too close to its
 -32 dB row.
+
+10. Output-stage Iq set by the draw, and the local loop's margin
+================================================================
+
+At ss, -40 C the Iq of the four output devices spanned 6.8 to 21.1 uA over
+30 mismatch samples (``signoff sim signoff/tia.toml offset --corner
+ss_cold``), with a sigma of 2.6 uA. The replica diodes XP3/XP4 and XN7/XN8
+were 1 um^2 each. Their mismatch moves the error amplifier's output through
+its 85 kohm resistor, so it reaches Iq about 2.5 times harder than a plain
+mirror error would. Three sizings were run at ss, -40 C with the same seed:
+
+- Replicas and the EA_N mirrors XN3 to XN6 at 8 x 2 um (16 um^2) with the
+  error-amplifier pairs at 16 x 2 um gave a sigma of 1.0 uA, but the
+  differential phase margin at the output break fell from 58 to 26 degrees
+  and the gain margin to 4.9 dB, because the replicas' gate capacitance
+  sits on the mirror nodes inside the local loop through Cc.
+- Replicas at 6 x 1.5 um (9 um^2) and mirrors at 4 x 1 um gave 8.3 to
+  15.4 uA with a sigma of 1.3 uA and a margin of 55.4 degrees.
+- The same with the error-amplifier pairs at 12 x 1.5 um gained only
+  0.06 uA of sigma and cost another 5 degrees.
+
+The second sizing was kept, with the replicas' W/L of 4 giving the same
+ratio of 6 to MP and MN. The Iq rows now run at every corner, and
+``make mismatch-records`` runs a second seed and 100 samples at ss, -40 C
+(doc/mismatch_runs.rst).
+
+11. vbpc sink out of saturation at ss, -40 C
+============================================
+
+The headroom bench, extended to the bias block, read 8 mV on the vbpc sink
+XM36 at ss, 1.62 V, -40 C. vbpc sat 53 mV above vssa there, because the
+standard-threshold replica XM35 needs 1.2 V of V_SG with its body on vdda
+and its source 0.36 V below it. The FC pMOS cascodes XMPC1/XMPC2 and their
+replica XM35 are now LVT devices of the same size. vbpc rose by about
+0.35 V, the XM36 margin became 393 mV at ss, -40 C, and the loads MP1/MP2
+gained 70 mV of margin because replica and cascodes track again.

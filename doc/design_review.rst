@@ -10,7 +10,8 @@ gainwake-tia design review
 The plan was reviewed before design work by reviewers who had no part in it.
 They worked concrete cases through it by hand and with small models, and the
 plan was fixed before any cell was drawn. A second reading of the plan added
-cases R1 and R2. The table below keeps each finding with its failing case,
+cases R1 and R2, and a review of the first transistor-level circuit, with
+single benches run at single corners, added DR13 to DR15. The table below keeps each finding with its failing case,
 its severity, the fix and the test or run of this project that covers it.
 Rows and benches named here are in ``signoff/tia.toml``.
 
@@ -118,6 +119,33 @@ Rows and benches named here are in ``signoff/tia.toml``.
        1.5 pA/rtHz through their flicker.
      - Sinks of 40 to 48 um^2 with L of 4 um or more.
      - ``noise`` (row ``input_noise``) prints its largest contributors.
+   * - DR13
+     - high
+     - The output-stage Iq follows the draw of 1 um^2 replica diodes and
+       pMOS mirrors rather than their ratio. At ss, -40 C Iq spans 6.8 to
+       21.1 uA over 30 samples, and 8.3 to 25.4 uA with a second seed.
+     - Replica diodes XP3/XP4 and XN7/XN8 at 9 um^2 (6 x 1 um, L 1.5, ratio
+       to MP and MN kept) and EA_N mirrors XN3 to XN6 at 4 um^2. Larger
+       replicas and error-amplifier pairs were tried and cost too much
+       local-loop margin (design note 10).
+     - Rows ``classab_iq`` and ``classab_iq_high`` with 30 samples at every
+       corner; ``make mismatch-records`` runs a second seed and 100 samples
+       at ss, -40 C.
+   * - DR14
+     - medium
+     - The vbpc sink XM36 keeps 8 mV of saturation margin at ss, -40 C, and
+       ``headroom`` reads core devices only.
+     - The FC pMOS cascodes and their replica XM35 are LVT, so vbpc sits
+       0.4 V above vssa at ss, -40 C (design note 11).
+     - Row ``headroom`` also reads every bias device that must saturate.
+   * - DR15
+     - medium
+     - The step enters at the input and is read 3 us later through the
+       feedback pole, so ringing of the local loop near 15 to 25 MHz is not
+       seen.
+     - 2 mV steps in series with the output wires, differential and common
+       mode, read 0.5 us after the edge.
+     - Row ``step_ringing`` takes the worst of the three steps.
    * - R1
      - high
      - A slow pole on `cmfb` or at the first stage is hidden from a break at
@@ -129,7 +157,10 @@ Rows and benches named here are in ``signoff/tia.toml``.
        margin. Broken on the cmfb net, the circuit has an open-loop
        right-half-plane pole (design note 6), so margins are read as the
        angle between T and -1.
-     - ``stability`` (breaks ``dm:in``, ``cm:cmfb``).
+     - ``stability`` (break ``dm:in``) on the drawn core, and
+       ``stability_cmfb`` (break ``cm:cmfb``) on the schematic cells, rows
+       ``cmfb_phase_margin`` and ``cmfb_gain_margin``, because the cmfb net
+       lies inside the drawn core.
    * - R2
      - medium
      - With 5 uA of input during `hold`, the inputs sit far from 0.6 V, the
