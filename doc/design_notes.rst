@@ -137,7 +137,7 @@ mirror error would. Three sizings were run at ss, -40 C with the same seed:
 The second sizing was kept, with the replicas' W/L of 4 giving the same
 ratio of 6 to MP and MN. The Iq rows now run at every corner, and
 ``make mismatch-records`` runs a second seed and 100 samples at ss, -40 C
-(doc/mismatch_runs.rst).
+and writes them to the gainwake-tia mismatch records.
 
 11. vbpc sink out of saturation at ss, -40 C
 ============================================
@@ -149,3 +149,18 @@ and its source 0.36 V below it. The FC pMOS cascodes XMPC1/XMPC2 and their
 replica XM35 are now LVT devices of the same size. vbpc rose by about
 0.35 V, the XM36 margin became 393 mV at ss, -40 C, and the loads MP1/MP2
 gained 70 mV of margin because replica and cascodes track again.
+
+12. Drop across the hold switches
+=================================
+
+While `hold` is high, the input pair is steered by the 5 uA input and pushes
+current through the switches that tie each `a` to `vrab`. With the first
+switches (nMOS 1 um, pMOS 2 um at L 0.15) the drop at the end of `hold`
+was 7.6 to 22 mV at tt and ff, 85 C. Both switches are now four times
+wider, and the drop at the end of `hold` is 1.7 to 4.5 mV at tt and ff,
+85 C. At ss, -40 C the `a` nodes are still moving by 8 to 15 mV when `hold`
+falls, as Cc charges, with either width. The wake-up rows (``wake``,
+``wake_rail``, ``wake_abort`` and ``wake_mismatch``) settle within 4.9 us
+at every corner, against 10 us, so the drop left is harmless. The figures
+come from the ``wake`` deck run by hand with `a` and `vrab` saved, at each
+corner, on the schematic.

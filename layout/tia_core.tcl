@@ -18,10 +18,12 @@ set drop_w     1.0
 set cut        0.5     ;# via2 square
 
 # Tracks from the top row down. Nets of the top row come first and the CMFB's
-# own nets last, so that a top-row drop never crosses a CMFB drop.
+# own nets last, so that a top-row drop never crosses a CMFB drop; outp and
+# outn sit below hold and holdb, whose class-AB pins lie 1 um from the
+# CMFB's outp and outn pins.
 set tracks {
     {ap an} {inp inn} vbp vbpc vbnc vbn vrab vbea
-    {outp outn} hold holdb en enb cmfb vdda vssa
+    hold holdb en enb cmfb vdda vssa {outp outn}
     vbcm vcm
 }
 
@@ -42,7 +44,7 @@ proc pins_of {cell} {
     set scale 0.005
     set pins {}
     foreach line [split $text \n] {
-        if {[lindex $line 0] ne "rlabel" || [lindex $line 1] ne "metal2"} continue
+        if {[lindex $line 0] ni {rlabel flabel} || [lindex $line 1] ne "metal2"} continue
         lassign [lrange $line 2 5] x1 y1 x2 y2
         lappend pins [lindex $line end] [expr {($x1 + $x2) / 2.0 * $scale}]
     }

@@ -14,7 +14,8 @@ start with `*@`:
     *@ let room = margin(xdut.xbias.xm36)
 
 id() is the sum of the drain currents of every unit drawn for the device,
-vds() and vdsat() are those of its first unit, and margin() is the smallest
+vds() and vdsat() are those of its first unit (one drawn drain first where
+there is one), and margin() is the smallest
 |V_DS| - |V_DSAT| over its units. An index after the call, as in
 id(xdut.xcore.xfc.xmt)[last], applies to every vector inside it. node()
 names a net by its schematic path, as xcore.xabp.d, which a flat cell
@@ -44,6 +45,11 @@ SCHEMATICS = ["build/xschem/*.spice", "spice/tia_core.spice", "spice/tia.spice"]
 
 class ProbeError(Exception):
     pass
+
+
+class Units(list):
+    """ngspice names of a device's units, those drawn drain first leading."""
+    swapped = frozenset()
 
 
 # ------------------------------------------------------------------
@@ -143,19 +149,25 @@ def resolve(deck, schematics, path):
         if depth == len(names) - 1:
             if not subckt.startswith(KIT):
                 raise ProbeError(f"{path} is a cell, not a device")
-            return [f"m.{'.'.join(walked)}.m{subckt}"]
+            return Units([f"m.{'.'.join(walked)}.m{subckt}"])
         if subckt.startswith(KIT) or subckt not in deck:
             raise ProbeError(f"{name} in {path} is not a cell of the run")
         current = subckt
 
     # a flat cell: the units are found by model and nets
     model, drain, gate, source = schematic_nets(schematics, current, names[len(walked):])
-    units = []
+    found = []
     for fields in deck[current][1]:
         name, nets, subckt = element(fields)
         if subckt == model and len(nets) >= 3 and nets[1] == gate \
                 and {nets[0], nets[2]} == {drain, source}:
-            units.append(f"m.{'.'.join(walked + [name])}.m{subckt}")
+            found.append((nets[0] != drain, f"m.{'.'.join(walked + [name])}.m{subckt}"))
+
+    # Extraction may swap drain and source, which turns the sign of a unit's
+    # V_DS, so a unit drawn drain first leads wherever there is one.
+    found.sort(key=lambda unit: unit[0])
+    units = Units(name for _, name in found)
+    units.swapped = frozenset(name for swapped, name in found if swapped)
     if not units:
         raise ProbeError(f"no unit of {path} ({model}, gate {gate}, drain {drain}, "
                          f"source {source}) in {current}")
@@ -207,7 +219,10 @@ def expand(line, units, node=None):
         if kind == "id":
             return "(" + " + ".join(f"@{unit}[id]{index}" for unit in found) + ")"
         if kind in ("vds", "vdsat"):
-            return f"@{found[0]}[{kind}]{index}"
+            text = f"@{found[0]}[{kind}]{index}"
+            if kind == "vds" and found[0] in getattr(found, "swapped", ()):
+                text = f"(-{text})"
+            return text
         terms = [f"(abs(@{unit}[vds]{index}) - abs(@{unit}[vdsat]{index}))" for unit in found]
         text = terms[-1]
         for term in reversed(terms[:-1]):

@@ -34,12 +34,12 @@ C {devices/ipin.sym} -360 -120 0 0 {name=p7 lab=en}
 C {devices/ipin.sym} -360 -90 0 0 {name=p8 lab=enb}
 C {devices/ipin.sym} -360 -60 0 0 {name=p9 lab=hold}
 C {devices/ipin.sym} -360 -30 0 0 {name=p10 lab=holdb}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 200 0 0 {name=P1 L=1 W=8 model=nfet_01v8_lvt nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 200 0 0 {name=P1 L=1 W=8 model=nfet_01v8_lvt nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
 C {devices/lab_pin.sym} 20 170 0 1 {name=l1 lab=r3}
 C {devices/lab_pin.sym} -20 200 0 0 {name=l2 lab=a}
 C {devices/lab_pin.sym} 20 230 0 1 {name=l3 lab=tp}
 C {devices/lab_pin.sym} 20 200 0 1 {name=l4 lab=vssa}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 250 200 0 0 {name=P2 L=1 W=8 model=nfet_01v8_lvt nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 250 200 0 0 {name=P2 L=1 W=8 model=nfet_01v8_lvt nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
 C {devices/lab_pin.sym} 270 170 0 1 {name=l5 lab=gp}
 C {devices/lab_pin.sym} 230 200 0 0 {name=l6 lab=vrab}
 C {devices/lab_pin.sym} 270 230 0 1 {name=l7 lab=tp}
@@ -63,12 +63,12 @@ C {sky130_fd_pr/res_high_po.sym} 450 100 0 0 {name=RP W=0.35 L=85 model=res_high
 C {devices/lab_pin.sym} 450 70 0 1 {name=l21 lab=gp}
 C {devices/lab_pin.sym} 450 130 0 1 {name=l22 lab=r3}
 C {devices/lab_pin.sym} 430 100 0 0 {name=l23 lab=vssa}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 700 200 0 0 {name=N1 L=1 W=8 model=nfet_01v8_lvt nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 700 200 0 0 {name=N1 L=1 W=8 model=nfet_01v8_lvt nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
 C {devices/lab_pin.sym} 720 170 0 1 {name=l24 lab=d3}
 C {devices/lab_pin.sym} 680 200 0 0 {name=l25 lab=a}
 C {devices/lab_pin.sym} 720 230 0 1 {name=l26 lab=tn}
 C {devices/lab_pin.sym} 720 200 0 1 {name=l27 lab=vssa}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 950 200 0 0 {name=N2 L=1 W=8 model=nfet_01v8_lvt nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 950 200 0 0 {name=N2 L=1 W=8 model=nfet_01v8_lvt nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
 C {devices/lab_pin.sym} 970 170 0 1 {name=l28 lab=d4}
 C {devices/lab_pin.sym} 930 200 0 0 {name=l29 lab=vrab}
 C {devices/lab_pin.sym} 970 230 0 1 {name=l30 lab=tn}
