@@ -13,28 +13,28 @@
 set devices           {
     hn     nfet_01v8        4     0.15  1    n
     on     nfet_01v8        1     0.15  1    n
-    n12    nfet_01v8_lvt    4     1     4    n
+    n12    nfet_01v8_lvt    2     2     4    n
     tail   nfet_01v8        4     4     2    n
-    p12    nfet_01v8_lvt    4     1     4    n
-    n8     nfet_01v8        1     1.5   6    n
-    n7     nfet_01v8        1     1.5   6    n
+    p12    nfet_01v8_lvt    2     2     4    n
+    n8     nfet_01v8        3     1.5   2    n
+    n7     nfet_01v8        3     1.5   2    n
     mn     nfet_01v8        1     0.5   12   n
     hp     pfet_01v8        8     0.15  1    p
     op     pfet_01v8        1     0.15  1    p
-    n3     pfet_01v8        1     1     4    p
-    n5     pfet_01v8        1     1     4    p
-    n4     pfet_01v8        1     1     4    p
-    n6     pfet_01v8        1     1     4    p
-    p3     pfet_01v8        1     1.5   6    p
-    p4     pfet_01v8        1     1.5   6    p
+    n3     pfet_01v8        2     1     2    p
+    n5     pfet_01v8        2     1     2    p
+    n4     pfet_01v8        2     1     2    p
+    n6     pfet_01v8        2     1     2    p
+    p3     pfet_01v8        3     1.5   2    p
+    p4     pfet_01v8        3     1.5   2    p
     mp     pfet_01v8        1     0.5   12   p
 }
 
 set ea_res_w          0.35
-set ea_res_l          85.0
+set ea_res_l          80.0
 set ea_res_segments   4    ;# even, so both ends sit at the bottom
 set rz_w              1.41
-set rz_l              4.23
+set rz_l              2.12
 set rw_w              1.0
 set rw_l              20.0
 set cc_side           27.5
@@ -43,14 +43,15 @@ set cc_side           27.5
 # Floorplan (um)
 # ------------------------------------------------------------------
 
-set row_x             1.3
+set row_x             19.5  ;# right of the pin columns
+set p_row_shift       0.6   ;# keeps drops of the two rows apart
 set nmos_row_top      8.0
 set track_y0          9.0
-set track_pitch       0.7
+set track_pitch       1.4   ;# wide, to keep coupling off the EA nodes
 set tracks            {vssa hold enb vbea a vrab gn r7 d3 d4 r3 gp en holdb vdda}
-set d_line_y          20.7
-set pmos_row_bottom   22.2
-set ea_res_y          33.0
+set d_line_y          [expr {$track_y0 + ([llength $tracks] - 1) * $track_pitch + 1.9}]
+set pmos_row_bottom   [expr {$d_line_y + 1.5}]
+set ea_res_y          [expr {$pmos_row_bottom + 10.8}]
 set ea_res_pitch      2.0
 set ea_res_x          {gp r3 44.3 gn r7 35.3} ;# XRP, XRN: end nets, left x
 set ring_gap          0.5
@@ -261,6 +262,7 @@ foreach row {n p} {
     set row_end($row) $row_x
     set row_width($row) 0
 }
+set row_end(p) [expr {$row_x + $p_row_shift}]
 foreach {name model w l nf row} $devices {
     set x $row_end($row)
     if {$row_width($row) != 0 && $row_width($row) != $w} {

@@ -43,7 +43,7 @@ T {sets M36 to 3.3 uA by the W ratio} 1980 1645 0 0 0.2 0.2 {}
 T {power-down pull} 2380 1645 0 0 0.2 0.2 {}
 T {power-down pull} 2380 1445 0 0 0.2 0.2 {}
 T {W 3.2 gives 2.4 uA from vbp} -20 2445 0 0 0.2 0.2 {}
-T {two LVT devices (W 4, L 1) at 1.2 uA each, near the EA inputs' 0.25 uA/um} -20 2645 0 0 0.2 0.2 {}
+T {LVT, W/L 2.4 at 2.4 uA, the density of the EA inputs} -20 2645 0 0 0.2 0.2 {}
 T {copy of the helper switch M50} -20 2845 0 0 0.2 0.2 {}
 T {triode bottom of the EA tail replica} -20 3045 0 0 0.2 0.2 {}
 T {with M44 holds the EA tails at 0.27 to 0.28 V} -20 3245 0 0 0.2 0.2 {}
@@ -832,9 +832,9 @@ C {devices/lab_pin.sym} -20 2400 0 0 {name=l168 lab=vbp}
 C {devices/lab_pin.sym} 20 2430 0 1 {name=l169 lab=vrab}
 C {devices/lab_pin.sym} 20 2400 0 1 {name=l170 lab=vdda}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 2600 0 0 {name=M42
-L=1
-W=8
-nf=2
+L=2
+W=4.8
+nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -970,9 +970,9 @@ C {devices/lab_pin.sym} 1580 2400 0 0 {name=l201 lab=helper_gate}
 C {devices/lab_pin.sym} 1620 2430 0 1 {name=l202 lab=helper}
 C {devices/lab_pin.sym} 1620 2400 0 1 {name=l203 lab=vdda}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 2600 0 0 {name=M49
-L=1
-W=8
-nf=2
+L=2
+W=4.8
+nf=1
 mult=20
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
