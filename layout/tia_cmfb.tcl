@@ -17,6 +17,7 @@ set row(averaging)    23.91
 set row(bypass)       45.5
 
 set mos  {nf 1 guard 1 topc 1 botc 0}
+set mirror_w 2.6    ;# sink mirror diodes XM3/XM4
 set pair {l 1 guard 1 topc 1 botc 0 viagb 100 viagt 100}
 
 # The pair is drawn A B A: M1 as two outer units, M2 as one inner unit.
@@ -31,8 +32,8 @@ set devices [list \
   xhn2  sky130_fd_pr__nfet_01v8          14.0   $row(switch)        0  [concat {w 2 l 0.15} $mos] \
   xhp1  sky130_fd_pr__pfet_01v8         -11.5   $row(switch)        0  [concat {w 4 l 0.15} $mos] \
   xhp2  sky130_fd_pr__pfet_01v8          11.5   $row(switch)        0  [concat {w 4 l 0.15} $mos] \
-  xm3   sky130_fd_pr__nfet_01v8          -4.5   $row(switch)        0  [concat {w 3.5 l 4 viagb 100} $mos] \
-  xm4   sky130_fd_pr__nfet_01v8           4.5   $row(switch)        0  [concat {w 3.5 l 4 viagb 100} $mos] \
+  xm3   sky130_fd_pr__nfet_01v8          -4.5   $row(switch)        0  [concat "w $mirror_w l 4 viagb 100" $mos] \
+  xm4   sky130_fd_pr__nfet_01v8           4.5   $row(switch)        0  [concat "w $mirror_w l 4 viagb 100" $mos] \
   xoff  sky130_fd_pr__nfet_01v8           0.0   $row(switch)        0  {w 1 l 0.15 nf 1 guard 1 topc 0 botc 1 viagt 100} \
   xm1a  sky130_fd_pr__pfet_01v8_lvt      -7.0   $row(pair)          0  [concat {w 5 nf 2} $pair] \
   xm2   sky130_fd_pr__pfet_01v8_lvt       0.0   $row(pair)          0  [concat {w 5 nf 4} $pair] \
@@ -252,13 +253,14 @@ foreach side {-1 1} {
     set x_drain  [expr {$x_centre - $side * 2.145}]
 
     # Source to ring, drain to gate
-    m1v $x_source [expr {$y_switch - 2.4}] [expr {$y_switch - 1.8}]
-    rect metal1 [expr {$x_drain - $side * 0.115}] [expr {$y_switch + 1.4}] \
-                [expr {$x_drain + $side * 0.455}] [expr {$y_switch + 2.0}]
+    set half [expr {$mirror_w / 2.0}]
+    m1v $x_source [expr {$y_switch - $half - 0.65}] [expr {$y_switch - $half - 0.05}]
+    rect metal1 [expr {$x_drain - $side * 0.115}] [expr {$y_switch + $half - 0.35}] \
+                [expr {$x_drain + $side * 0.455}] [expr {$y_switch + $half + 0.25}]
     via v1 $x_drain $y_switch
 
     # Guard ring
-    drop [expr {$x_centre + $side * 1.0}] [expr {$y_switch - 2.38}] $bottom(vssa)
+    drop [expr {$x_centre + $side * 1.0}] [expr {$y_switch - $half - 0.63}] $bottom(vssa)
 }
 
 # cmfb down to its pin, dd up to the pair

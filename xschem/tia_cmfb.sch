@@ -14,7 +14,7 @@ T {200 fF bypass, no low pole on the sense node} 290 -20 0 0 0.2 0.2 {}
 T {tail 6 uA, vbp unit 1.6 um/uA at L=2} 540 -220 0 0 0.2 0.2 {}
 T {15 kohm degeneration} 540 -20 0 0 0.2 0.2 {}
 T {LVT pair, 3 uA each, wide and with each body on its source to keep the tail saturated at ss cold} 540 180 0 0 0.2 0.2 {}
-T {diode mirrored 3.5:12 into the FC sinks} 540 420 0 0 0.2 0.2 {}
+T {diode mirrored 2.6:12 into the FC sinks, balanced for their drawn 3 um fingers} 540 420 0 0 0.2 0.2 {}
 T {hold ties both outputs to vcm} 40 720 0 0 0.2 0.2 {}
 T {power-down clamp} 1040 720 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -360 -300 0 0 {name=p1 lab=vdda}
@@ -55,22 +55,22 @@ C {sky130_fd_pr/res_high_po.sym} 750 0 0 0 {name=RD2 W=0.35 L=14 model=res_high_
 C {devices/lab_pin.sym} 750 -30 0 1 {name=l18 lab=t}
 C {devices/lab_pin.sym} 750 30 0 1 {name=l19 lab=s2}
 C {devices/lab_pin.sym} 730 0 0 0 {name=l20 lab=vssa}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 200 0 0 {name=M1 L=1 W=20 model=pfet_01v8_lvt nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 200 0 0 {name=M1 L=1 W=20 model=pfet_01v8_lvt nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
 C {devices/lab_pin.sym} 520 170 0 1 {name=l21 lab=s1}
 C {devices/lab_pin.sym} 480 200 0 0 {name=l22 lab=s}
 C {devices/lab_pin.sym} 520 230 0 1 {name=l23 lab=cmfb}
 C {devices/lab_pin.sym} 520 200 0 1 {name=l24 lab=s1}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 750 200 0 0 {name=M2 L=1 W=20 model=pfet_01v8_lvt nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 750 200 0 0 {name=M2 L=1 W=20 model=pfet_01v8_lvt nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
 C {devices/lab_pin.sym} 770 170 0 1 {name=l25 lab=s2}
 C {devices/lab_pin.sym} 730 200 0 0 {name=l26 lab=vcm}
 C {devices/lab_pin.sym} 770 230 0 1 {name=l27 lab=dd}
 C {devices/lab_pin.sym} 770 200 0 1 {name=l28 lab=s2}
-C {sky130_fd_pr/nfet_01v8.sym} 500 400 0 0 {name=M3 L=4 W=3.5 model=nfet_01v8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 500 400 0 0 {name=M3 L=4 W=2.6 model=nfet_01v8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
 C {devices/lab_pin.sym} 520 370 0 1 {name=l29 lab=cmfb}
 C {devices/lab_pin.sym} 480 400 0 0 {name=l30 lab=cmfb}
 C {devices/lab_pin.sym} 520 430 0 1 {name=l31 lab=vssa}
 C {devices/lab_pin.sym} 520 400 0 1 {name=l32 lab=vssa}
-C {sky130_fd_pr/nfet_01v8.sym} 750 400 0 0 {name=M4 L=4 W=3.5 model=nfet_01v8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 750 400 0 0 {name=M4 L=4 W=2.6 model=nfet_01v8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
 C {devices/lab_pin.sym} 770 370 0 1 {name=l33 lab=dd}
 C {devices/lab_pin.sym} 730 400 0 0 {name=l34 lab=dd}
 C {devices/lab_pin.sym} 770 430 0 1 {name=l35 lab=vssa}

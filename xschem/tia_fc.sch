@@ -31,7 +31,7 @@ C {devices/ipin.sym} -360 -340 0 0 {name=p13 lab=enb}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -600 0 0 {name=MT
 L=2
 W=32
-nf=1
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -67,7 +67,7 @@ C {devices/lab_pin.sym} 20 -450 0 1 {name=l8 lab=vdda}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -300 0 0 {name=M1
 L=0.5
 W=60
-nf=1
+nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -85,7 +85,7 @@ C {devices/lab_pin.sym} 20 -300 0 1 {name=l12 lab=t}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 250 -300 0 0 {name=M2
 L=0.5
 W=60
-nf=1
+nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -103,7 +103,7 @@ C {devices/lab_pin.sym} 270 -300 0 1 {name=l16 lab=t}
 C {sky130_fd_pr/nfet_01v8.sym} 500 -100 0 0 {name=MN1
 L=0.5
 W=5
-nf=1
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -121,7 +121,7 @@ C {devices/lab_pin.sym} 520 -100 0 1 {name=l20 lab=vssa}
 C {sky130_fd_pr/nfet_01v8.sym} 750 -100 0 0 {name=MN2
 L=0.5
 W=5
-nf=1
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -139,7 +139,7 @@ C {devices/lab_pin.sym} 770 -100 0 1 {name=l24 lab=vssa}
 C {sky130_fd_pr/nfet_01v8.sym} 500 100 0 0 {name=MF1
 L=8
 W=5
-nf=1
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -157,7 +157,7 @@ C {devices/lab_pin.sym} 520 100 0 1 {name=l28 lab=vssa}
 C {sky130_fd_pr/nfet_01v8.sym} 750 100 0 0 {name=MF2
 L=8
 W=5
-nf=1
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -175,7 +175,7 @@ C {devices/lab_pin.sym} 770 100 0 1 {name=l32 lab=vssa}
 C {sky130_fd_pr/nfet_01v8.sym} 900 100 0 0 {name=MC1
 L=4
 W=12
-nf=1
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -193,7 +193,7 @@ C {devices/lab_pin.sym} 920 100 0 1 {name=l36 lab=vssa}
 C {sky130_fd_pr/nfet_01v8.sym} 1150 100 0 0 {name=MC2
 L=4
 W=12
-nf=1
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -211,7 +211,7 @@ C {devices/lab_pin.sym} 1170 100 0 1 {name=l40 lab=vssa}
 C {sky130_fd_pr/pfet_01v8.sym} 1300 -600 0 0 {name=MP1
 L=2
 W=8
-nf=1
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -229,7 +229,7 @@ C {devices/lab_pin.sym} 1320 -600 0 1 {name=l44 lab=vdda}
 C {sky130_fd_pr/pfet_01v8.sym} 1550 -600 0 0 {name=MP2
 L=2
 W=8
-nf=1
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -247,7 +247,7 @@ C {devices/lab_pin.sym} 1570 -600 0 1 {name=l48 lab=vdda}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1300 -350 0 0 {name=MPC1
 L=0.5
 W=8
-nf=1
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -265,7 +265,7 @@ C {devices/lab_pin.sym} 1320 -350 0 1 {name=l52 lab=vdda}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1550 -350 0 0 {name=MPC2
 L=0.5
 W=8
-nf=1
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
