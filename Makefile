@@ -96,7 +96,7 @@ mismatch-records: setup all
 	$(OFFSET_100)
 	$(PYTHON) scripts/record_runs.py --out doc/mismatch_runs.rst \
 	    --title "gainwake-tia mismatch records" \
-	    --intro "Offset and output-stage Iq at ss, 1.62 V, -40 C from the schematic, with a second mismatch seed and with 100 samples. Both runs are made by make mismatch-records outside CI." \
+	    --intro "Offset and output-stage Iq at ss, 1.62 V, -40 C, with the core extracted from its layout and the bias block and feedback networks from their schematics, once with a second mismatch seed and once with 100 samples. Both runs are made by make mismatch-records outside CI, and every row is recorded whether met or missed. The status column is the wording of the sign-off command, which says on the schematic for every configuration of kind models, the extracted core included." \
 	    "Second seed, 30 samples=$(OFFSET_SEED2)=build/records/offset_seed2/spec/table.md" \
 	    "Seed 1, 100 samples=$(OFFSET_100)=build/records/offset_100/spec/table.md"
 
