@@ -9,7 +9,7 @@ XSCHEMRC := xschem/xschemrc
 CELLS    := tia_bias tia_fc tia_classab tia_cmfb tia_fbnet
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all setup netlists core layout cosim characterise test unit clean mismatch-records
+.PHONY: all setup netlists core layout cosim characterise test unit clean mismatch-records layout-picture
 
 all: netlists core layout cosim
 
@@ -99,6 +99,13 @@ mismatch-records: setup all
 	    --intro "Offset and output-stage Iq at ss, 1.62 V, -40 C, with the core extracted from its layout and the bias block and feedback networks from their schematics, once with a second mismatch seed and once with 100 samples. Both runs are made by make mismatch-records outside CI, and every row is recorded whether met or missed. The status column is the wording of the sign-off command, which says on the schematic for every configuration of kind models, the extracted core included." \
 	    "Second seed, 30 samples=$(OFFSET_SEED2)=build/records/offset_seed2/spec/table.md" \
 	    "Seed 1, 100 samples=$(OFFSET_100)=build/records/offset_100/spec/table.md"
+
+# The picture of the drawn core in the docs, from the GDS that sign-off writes
+PYTHON_EXE ?= python3
+
+layout-picture: setup all
+	signoff extract signoff/core.toml tia_core
+	$(PYTHON_EXE) scripts/layout_png.py build/extracted/tia_core.gds tia_core doc/tia_core_layout.png
 
 clean:
 	rm -rf build

@@ -164,3 +164,84 @@ falls, as Cc charges, with either width. The wake-up rows (``wake``,
 at every corner, against 10 us, so the drop left is harmless. The figures
 come from the ``wake`` deck run by hand with `a` and `vrab` saved, at each
 corner, on the schematic.
+
+13. Local-loop margin lost in the drawn core
+============================================
+
+With the core extracted, the differential phase margin at the output break
+fell from 55.7 degrees on the schematic to 44.9 degrees at ss, -40 C
+(``signoff sim signoff/tia.toml stability``). Removing the extracted
+capacitance of single nets from a copy of the netlist, run by hand at ss,
+-40 C, showed where it went: about 20 fF of wiring on each error-amplifier
+output (gp, gn) cost 8 degrees, and as much on the mirror nodes (r3, r7,
+d3, d4) 5 degrees. Twice the track pitch inside the class-AB stage changed
+nothing, since most of that capacitance is to the rails. The fixes tried on
+the extracted netlist at ss, -40 C:
+
+- 70 or 65 kohm in place of 85 kohm gave 53.0 and 55.9 degrees, but the
+  stage's open-loop HD3 at ff, 85 C became -30.6 and -29.2 dB against the
+  -32 dB row.
+- Error-amplifier pairs at W/L 1 (3 x 3 um) gave 55.8 degrees, but their
+  V_GS pushed the error-amplifier tails out of saturation (17 mV at ff,
+  85 C) and the pairs themselves to 22 mV at ss, -40 C.
+- Pairs at W/L 2 (4 x 2 um), Rz of 1.5 squares and 80 kohm gave 55.1
+  degrees on the first extraction and 52.6 degrees on the redrawn stage,
+  with the HD3 row at -33.5 dB and every saturation margin above 59 mV.
+  The vrab replica M42 and the helper M49 follow the pairs' density.
+
+The third set was kept. It leaves 2.6 degrees to the row at ss, -40 C.
+
+14. Device sizes outside the model ranges
+=========================================
+
+Sign-off runs ngspice with the model-parameter check off. Run by hand with
+the check on, the operating point failed at every corner: an nfet_01v8 of
+6 x 1 um at L 1.5 (the MN replica of note 10) gets a negative Pclm from the
+kit's binned parameters, and so did the pfet_01v8 EA_N mirrors of
+4 x 1 um at L 1 at ss, -40 C, and the vrab helper at W/L 1.2. The
+replicas are now 2 x 3 um fingers, the mirrors 2 x 2 um, and the helper
+one finger. ``tests/test_model_ranges.py`` takes the operating point of the
+whole TIA at every corner with the check on, on the schematic and on the
+extracted core, and shows on a planted size that it catches the failure.
+
+15. Output common mode 90 mV low with the drawn sink fingers
+============================================================
+
+The headroom bench on the extracted core read 17 mV on the CMFB pair M1 at
+ff, 85 C, where the schematic read 79 mV. The schematic had drawn one wide
+finger where the layout has several (the CMFB sinks as 4 x 3 um, for
+example), and the narrow fingers carry less current at the same gate
+voltage. The CMFB then steered 4.0 uA into its diode against 1.9 uA in the
+other branch, and the output common mode sat at 0.51 V instead of 0.6 V,
+which took the pair's drain to within 17 mV of saturation. Every finger
+count in the schematics now follows the layout, which reproduced the
+failure, and the CMFB diodes M3/M4 were narrowed from 3.5 to 2.6 um. The
+output common mode is now 0.600 to 0.610 V at the three corners and the
+pair keeps 100 mV.
+
+16. Device probes on the extracted core
+=======================================
+
+Sign-off renumbers the devices of an extracted netlist and splits each into
+its drawn units, so the probes `@m.xdut.xcore.xfc.xmt...[id]` of the
+liveness checks, the Iq and headroom rows and the wake-up bias ratio found
+nothing. ngspice's ``show`` lists every device but cuts names at 21
+characters, which leaves the units of the extracted core ambiguous. The
+benches that read devices now run through ``scripts/probes.py``, which
+finds each schematic device's units by model and nets, sums their
+currents and takes the worst margin.
+
+17. Layout slips met while drawing
+==================================
+
+- Magic's generator draws a long res_high_po as a snake that extracts as one
+  bent resistor of L = 217.01 um for 220 um, 1.4 % short, and LVS refused
+  it. The CMFB's averaging resistors are drawn as ten straight 22 um
+  segments in series.
+- After the class-AB sizes changed, met2 drops of different nets met in
+  the stage's channel. The device rows now start right of the pin columns,
+  the pMOS row is shifted 0.6 um against the nMOS row, and the script
+  reports any two drops of different nets that come closer than a via pad.
+- In the core, the class-AB `hold` pins lie 1 um from the CMFB's `outp` and
+  `outn` pins, so the outp and outn tracks run below hold and holdb, where
+  no drop crosses a drop of another net.

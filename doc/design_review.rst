@@ -124,10 +124,10 @@ Rows and benches named here are in ``signoff/tia.toml``.
      - The output-stage Iq follows the draw of 1 um^2 replica diodes and
        pMOS mirrors rather than their ratio. At ss, -40 C Iq spans 6.8 to
        21.1 uA over 30 samples, and 8.3 to 25.4 uA with a second seed.
-     - Replica diodes XP3/XP4 and XN7/XN8 at 9 um^2 (6 x 1 um, L 1.5, ratio
-       to MP and MN kept) and EA_N mirrors XN3 to XN6 at 4 um^2. Larger
-       replicas and error-amplifier pairs were tried and cost too much
-       local-loop margin (design note 10).
+     - Replica diodes XP3/XP4 and XN7/XN8 at 9 um^2 (2 x 3 um, L 1.5, W/L
+       ratio to MP and MN kept) and EA_N mirrors XN3 to XN6 at 4 um^2.
+       Larger replicas and error-amplifier pairs were tried and cost too
+       much local-loop margin (design notes 10, 13 and 14).
      - Rows ``classab_iq`` and ``classab_iq_high`` with 30 samples at every
        corner; ``make mismatch-records`` runs a second seed and 100 samples
        at ss, -40 C.

@@ -54,48 +54,85 @@ share the 1.62 to 1.98 V range.
 
 ## 3. Results
 
-Every figure below comes from the schematic netlists (xschem leaf cells with
-junction areas and estimated wire loads, hand-written SPICE above them),
-simulated by the sign-off run `signoff run signoff/tia.toml` of the commit
-that last changed this table, at the three corners of the specification
-(tt 1.8 V 27 C; ss 1.62 V -40 C, resistors and capacitors high; ff 1.98 V
-85 C, low). No layout exists yet, so nothing here is extracted.
+Each row is simulated at the three corners of the specification (tt 1.8 V
+27 C; ss 1.62 V -40 C, resistors and capacitors high; ff 1.98 V 85 C, low),
+twice. The extracted figures (ext) come from the sign-off run
+`signoff run signoff/tia.toml`, in which the amplifier core is the netlist
+that sign-off extracts from the drawn layout (capacitance only) and the bias
+block and feedback networks are their schematics. The schematic figures (sch)
+come from `signoff sim signoff/tia.toml BENCH ... --schematic` over every
+bench, in which the core is its xschem leaf cells, with junction areas and
+the drawn finger counts, wired by `spice/tia_core.spice`. Both runs are of
+the commit that last changed this table. Sign-off words every row of a
+configuration of kind models as met "on the schematic", the extracted core
+included.
 
-| Figure | Limit | tt | ss, -40 C | ff, 85 C | Source |
-|---|---|---|---|---|---|
-| Transimpedance at 10 kHz (dBohm) | 95 to 100 | 98.06 | 98.84 | 97.06 | schematic, `ac` |
-| -3 dB bandwidth (kHz) | >= 250 | 440 | 348 | 585 | schematic, `ac` |
-| Input current noise at 100 kHz (pA/rtHz) | <= 1.0 | 0.69 | 0.59 | 0.81 | schematic, `noise` |
-| THD at 1 Vppd, 50 kHz (dB) | <= -46 (stretch -55) | -80.8 | -88.2 | -71.1 | schematic, `thd` |
-| Output offset, 3 sigma of 30 samples (mV) | +/-10 (stretch) | -9.8 to 8.9 | | | schematic, `offset` |
-| Active power (uW) | <= 250 at tt | 198.8 | | | schematic, `power` |
-| Power-down vdda current (nA) | <= 200 at ff | | | 0.60 | schematic, `pdown` |
-| Enable to output within 1 % (us) | <= 10 | 4.19 | 4.76 | 3.79 | schematic, `wake` |
-| Ready after the settled output (us) | >= 0 | 7.06 | 6.49 | 7.47 | schematic, `wake` |
-| Bias branch at ready / design | >= 0.5 | 0.94 | 0.91 | 0.95 | schematic, `wake` |
-| Macro transimpedance after wake-up (dBohm) | 95 to 100 | 98.01 | 98.76 | 97.03 | schematic, `function` |
-| Differential phase margin (deg) | >= 50 | 68.1 | 58.3 | 72.3 | schematic, `stability` |
-| Common-mode phase margin (deg) | >= 50 | 71.3 | 63.3 | 71.4 | schematic, `stability` |
+| Figure | Limit | tt sch | tt ext | ss sch | ss ext | ff sch | ff ext |
+|---|---|---|---|---|---|---|---|
+| Transimpedance at 10 kHz (dBohm) | 95 to 100 | 98.06 | 98.06 | 98.84 | 98.84 | 97.05 | 97.06 |
+| -3 dB bandwidth (kHz) | >= 250 | 445 | 446 | 350 | 351 | 599 | 598 |
+| Input current noise at 100 kHz (pA/rtHz) | <= 1.0 | 0.70 | 0.70 | 0.59 | 0.59 | 0.82 | 0.82 |
+| THD at 1 Vppd, 50 kHz (dB) | <= -46 (stretch -55) | -78.3 | -80.0 | -85.3 | -87.2 | -62.4 | -67.3 |
+| Output offset, 3 sigma of 30 samples (mV) | +/-10 (stretch) | -7.5 to 8.0 | -7.9 to 7.3 | -7.6 to 8.1 | -8.0 to 7.4 | -7.5 to 8.0 | -7.8 to 7.3 |
+| Active power (uW) | <= 250 at tt | 218.8 | 219.3 | | | | |
+| Power-down vdda current (nA) | <= 200 at ff | | | | | 0.51 | 0.58 |
+| Enable to output within 1 % (us) | <= 10 | 4.31 | 4.31 | 4.55 | 4.58 | 3.85 | 3.87 |
+| Ready after the settled output (us) | >= 0 | 6.95 | 6.94 | 6.70 | 6.67 | 7.41 | 7.38 |
+| Bias branch at ready / design | >= 0.5 | 0.98 | 0.98 | 0.94 | 0.94 | 1.00 | 1.00 |
+| Macro transimpedance after wake-up (dBohm) | 95 to 100 | 98.01 | 98.01 | 98.76 | 98.76 | 97.03 | 97.03 |
+| Differential phase margin (deg) | >= 50 | 68.9 | 61.6 | 60.3 | 52.6 | 67.8 | 68.4 |
+| Common-mode phase margin (deg) | >= 50 | 72.5 | 66.4 | 65.9 | 59.1 | 75.0 | 71.2 |
 
-The project's own rows, from the design review, come from the same run.
+The offset rows at ss and ff are the project's stretch rows beside the
+specification's one at tt. The project's own rows, from the design review,
+follow.
 
-| Figure | Limit | tt | ss, -40 C | ff, 85 C | Source |
-|---|---|---|---|---|---|
-| Wake-up from outputs and inputs at vdda (us) | <= 10 | 4.05 | 4.55 | 3.67 | schematic, `wake_rail` |
-| Wake-up after an aborted one (us) | <= 10 | 4.19 | 4.76 | 3.79 | schematic, `wake_abort` |
-| Smallest V_DS - V_DSAT (mV) | >= 50 | 101.7 | 117.9 | 81.0 | schematic, `headroom` |
-| Open-loop HD3 of one output stage at 33 uA peak (dB) | <= -32 | -48.3 | -61.4 | -40.3 | schematic, `classab_hd3` |
-| Differential gain margin (dB) | >= 10 | 20.0 | 16.4 | 22.8 | schematic, `stability` |
-| Common-mode gain margin (dB) | >= 10 | 21.3 | 18.0 | 19.8 | schematic, `stability` |
-| Ringing 3 us after a step (% of step) | <= 1 | 0.018 | 0.136 | 0.0002 | schematic, `stability` |
-| Output-device Iq over 30 samples (uA) | 6 to 24 | 7.8 to 18.2 | | | schematic, `offset` |
-| Feedback-network noise over 4kT/R | 0.95 to 1.05 | 1.00 | | | schematic, `fbnet_noise` |
+| Figure | Limit | tt sch | tt ext | ss sch | ss ext | ff sch | ff ext |
+|---|---|---|---|---|---|---|---|
+| Wake-up from outputs and inputs at vdda (us) | <= 10 | 4.17 | 4.18 | 4.34 | 4.38 | 3.74 | 3.76 |
+| Wake-up after an aborted one (us) | <= 10 | 4.31 | 4.31 | 4.54 | 4.58 | 3.85 | 3.87 |
+| Wake-up over 30 mismatch samples (us) | <= 10 | | | 4.52 to 4.60 | 4.56 to 4.65 | | |
+| Smallest V_DS - V_DSAT, core and bias (mV) | >= 50 | 78.8 | 77.9 | 59.3 | 59.8 | 65.4 | 63.9 |
+| Differential gain margin (dB) | >= 10 | 18.8 | 16.6 | 14.4 | 12.9 | 18.0 | 17.2 |
+| Common-mode gain margin (dB) | >= 10 | 19.3 | 17.2 | 15.2 | 13.9 | 22.5 | 20.1 |
+| Ringing after input and output-wire steps (% of step) | <= 1 | 0.031 | 0.032 | 0.139 | 0.135 | 0.056 | 0.056 |
+| Output-device Iq over 30 samples (uA) | 6 to 24 | 13.7 to 20.6 | 13.1 to 19.2 | 12.2 to 20.9 | 10.7 to 17.8 | 14.9 to 20.7 | 15.1 to 20.9 |
+| Open-loop HD3 of one output stage at 33 uA peak (dB) | <= -32 | -38.5 | | -46.2 | | -33.5 | |
+| Common-mode phase margin, cmfb break (deg) | >= 50 | 68.1 | | 73.1 | | 63.0 | |
+| Common-mode gain margin, cmfb break (dB) | >= 10 | 17.2 | | 20.6 | | 14.3 | |
+| Feedback-network noise over 4kT/R | 0.95 to 1.05 | 1.00 | | | | | |
 
-The phase margins are the worst over three loop breaks: at the output wire
-between the output devices' drains and `out`, at the amplifier inputs, and
-on the `cmfb` net. The closed loops' stability is shown by the step
-transient. `doc/design_notes.rst` explains why the margins are read as the
-angle between the return ratio and -1.
+The drawn core is signed off on its own by `signoff run signoff/core.toml`:
+zero DRC errors in Magic's rules and the kit's KLayout deck, an LVS match
+(80 devices and 18 ports), and the TIA's -3 dB bandwidth with the extracted
+core of 446 kHz at tt, 351 kHz at ss and 599 kHz at ff (`core_bandwidth`,
+at least 250 kHz). The core measures 330.4 x 163.9 um, 54,151 um^2, as
+sign-off's LVS reports it.
+
+The stability bench breaks the loops on the extracted core at two places:
+at the output wire of each class-AB stage, between the drain node `d` and
+`out`, which the drawn core keeps apart because that wire is drawn in the
+rmetal1 layer, and at the core's inputs. The phase and gain margins, the
+crossovers and the ringing in the tables come from those breaks. The cmfb
+net lies inside the drawn core, where no source can be put in series, so
+the common-mode loop broken on `cmfb` (bench `stability_cmfb`) stays on the
+schematic cells. So does the open-loop HD3 of one output stage
+(`classab_hd3`), because the drawn core holds both stages, and the
+feedback-network noise, whose network is not drawn. The design notes
+explain why the margins are read as the angle between the return ratio and
+-1.
+
+The Iq and offset rows were also run at ss, -40 C with a second mismatch
+seed (Iq 11.9 to 18.2 uA) and with 100 samples (Iq 10.7 to 19.5 uA), on the
+extracted core, by `make mismatch-records`, which writes the runs and their
+tables to the gainwake-tia mismatch records.
+
+![Drawn amplifier core](doc/tia_core_layout.png)
+
+The picture is generated by `make layout-picture` from the GDS that
+sign-off writes: the class-AB stages left and right, the folded cascode
+between them, the routing channel below and the CMFB at the bottom, upside
+down.
 
 ## 4. Set-up, build and tests
 
@@ -103,25 +140,37 @@ Two commands do everything on a fresh machine of this kind, set-up included:
 
 | Command | What it does |
 |---|---|
-| `make characterise` | installs the packages, netlists the leaf cells, builds the sequencer for d_cosim and runs `signoff run signoff/tia.toml` |
-| `make test` | the same build, the unit tests of the measurement scripts and the sequencer (`pytest`), then the sign-off run |
+| `make characterise` | installs the packages, netlists the leaf cells, joins the core's schematic, draws the core with Magic, builds the sequencer for d_cosim, then runs `signoff run signoff/core.toml` and `signoff run signoff/tia.toml` |
+| `make test` | the same build, the unit tests of the measurement scripts, the device probes, the model ranges and the sequencer (`pytest`), then both sign-off runs |
 
 CI runs `.ci/run`, which calls `make test` and prints `signoff/pending`.
+Two targets run outside CI and write their results into the docs:
+`make mismatch-records` (offset and Iq with a second seed and with 100
+samples) and `make layout-picture` (the picture of the drawn core).
 
 The project needs `signoff`, the sign-off command installed on this machine
 kind. Its last line is the verdict, and only `SIGNOFF PASS` is signed off.
 `SIGNOFF OPEN` means that every failure is an open item listed in
 `signoff/pending`. The other tools are ngspice 45 with XSPICE and its Icarus
-co-simulation library, xschem, Icarus Verilog, the sky130A PDK under
+co-simulation library, xschem, Magic with the kit's device generators,
+netgen and KLayout (for sign-off's DRC and LVS, and KLayout's Python module
+under `$PYTHON_EXE` for the picture), Icarus Verilog, the sky130A PDK under
 `$PDK_ROOT`, make, patch, and Python 3 with NumPy and pytest.
+
+Sign-off renumbers the devices of an extracted netlist, so the benches that
+read device currents or saturation margins run through `scripts/probes.py`,
+which names each device by its schematic path and finds its drawn units by
+their nets. Sign-off also runs ngspice with its model-parameter check off,
+so `tests/test_model_ranges.py` takes the operating point of the whole TIA
+at every corner with the check on, on the schematic and on the extracted
+core.
 
 ## 5. Open items
 
-The first release covers the whole macro at transistor level on schematics.
-`signoff/pending` lists what is not built yet: the Python model, the
-sequencer's own testbench, reset test and OpenROAD flow, the core layout
-with its extracted runs,
-the remaining planted faults and the datasheet.
+The macro is built at transistor level, and its amplifier core is drawn
+and signed off extracted. `signoff/pending` lists what is not built yet:
+the Python model, the sequencer's own testbench, reset test and OpenROAD
+flow, the planted model and logic faults, and the datasheet.
 
 ## 6. Files
 
@@ -129,9 +178,10 @@ the remaining planted faults and the datasheet.
 |---|---|
 | `xschem/` | leaf cells: tia_bias, tia_fc, tia_classab, tia_cmfb, tia_fbnet |
 | `spice/` | tia_core, tia and tia_macro, hand-written |
+| `layout/` | Magic scripts of the core: tia_fc, tia_classab, tia_cmfb and tia_core, which places and wires them |
 | `rtl/tia_seq.sv` | wake-up sequencer |
 | `benches/` | ngspice testbenches and their shared fixture |
-| `scripts/` | measurement scripts run after the benches |
+| `scripts/` | measurement scripts, the device-probe runner, the records and the layout picture |
 | `signoff/` | sign-off configuration, locked limits and open items |
-| `tests/` | unit tests, their cases and the planted fault |
-| `doc/` | design notes, design review and the corner-crossing runs |
+| `tests/` | unit tests, their cases and the planted faults |
+| `doc/` | design notes, design review, the corner-crossing runs, the mismatch records and the core picture |
