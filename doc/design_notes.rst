@@ -156,14 +156,16 @@ gained 70 mV of margin because replica and cascodes track again.
 While `hold` is high, the input pair is steered by the 5 uA input and pushes
 current through the switches that tie each `a` to `vrab`. With the first
 switches (nMOS 1 um, pMOS 2 um at L 0.15) the drop at the end of `hold`
-was 7.6 to 22 mV at tt and ff, 85 C. Both switches are now four times
-wider, and the drop at the end of `hold` is 1.7 to 4.5 mV at tt and ff,
-85 C. At ss, -40 C the `a` nodes are still moving by 8 to 15 mV when `hold`
-falls, as Cc charges, with either width. The wake-up rows (``wake``,
-``wake_rail``, ``wake_abort`` and ``wake_mismatch``) settle within 4.9 us
-at every corner, against 10 us, so the drop left is harmless. The figures
+was 7.6 to 22 mV at tt and at ff, 85 C. Both switches are now four times
+wider. With the final sizes the drop at the end of `hold` is 2 to 7 mV at
+tt and at ff, 85 C, on the schematic and on the extracted core. At ss,
+1.62 V, -40 C one side still sits 54 mV (extracted core) to 60 mV
+(schematic) from `vrab` when `hold` falls, because both switches are near
+their thresholds with `vrab` in mid-supply. The wake-up rows (``wake``,
+``wake_rail``, ``wake_abort`` and ``wake_mismatch``) settle within 4.7 us at
+every corner, against 10 us, so the drop left costs no row. The figures
 come from the ``wake`` deck run by hand with `a` and `vrab` saved, at each
-corner, on the schematic.
+corner.
 
 13. Local-loop margin lost in the drawn core
 ============================================
