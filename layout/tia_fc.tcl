@@ -152,6 +152,18 @@ proc device {name type x y w l nf} {
     select clear
 }
 
+# two-finger units: outer columns to one net, the middle column to another,
+# each contacted at the y of its wire
+proc two_finger_units {units type y w l y_of} {
+    foreach {name x outer middle} $units {
+        device $name $type $x $y $w $l 2
+        lassign [columns_of $x $l 2] left centre right
+        mcon $left   [dict get $y_of $outer]
+        mcon $right  [dict get $y_of $outer]
+        mcon $centre [dict get $y_of $middle]
+    }
+}
+
 # source/drain column centres of a device centred at x
 proc columns_of {x l nf} {
     set pitch [expr {$l + 0.29}]  ;# generator finger pitch
@@ -224,24 +236,18 @@ gate_drop vbn $y_vbn
 # CMFB sinks MC1/MC2
 # ------------------------------------------------------------------
 
-# unit  x  drain
+# unit  x  source  drain
 set mc_units {
-    MC1a  -13.95  fp
-    MC2a   -4.65  fn
-    MC1b    4.65  fp
-    MC2b   13.95  fn
+    MC1a  -13.95  vssa  fp
+    MC2a   -4.65  vssa  fn
+    MC1b    4.65  vssa  fp
+    MC2b   13.95  vssa  fn
 }
 set y_vssa [expr {$y_mc + 0.6}]
 set y_fp   $y_mc
 set y_fn   [expr {$y_mc - 0.6}]
 
-foreach {name x drain} $mc_units {
-    device $name nfet_01v8 $x $y_mc 3 4 2
-    lassign [columns_of $x 4 2] left middle right
-    mcon $left   $y_vssa
-    mcon $right  $y_vssa
-    mcon $middle [set y_$drain]
-}
+two_finger_units $mc_units nfet_01v8 $y_mc 3 4 [dict create vssa $y_vssa fp $y_fp fn $y_fn]
 bus $y_vssa -19.25 19.25
 bus $y_fp   -16.25  4.75
 bus $y_fn    -4.75 16.25
@@ -261,14 +267,10 @@ gate_drop cmfb $y_cmfb
 set y_fold [expr {$y_mn - 0.6}]
 set y_out  [expr {$y_mn + 0.6}]
 
-foreach {name x fold out} {MN1 -3.0 fp ap  MN2 3.0 fn an} {
-    device $name nfet_01v8 $x $y_mn 2.5 0.5 2
-    lassign [columns_of $x 0.5 2] left middle right
-    mcon $left   $y_fold
-    mcon $right  $y_fold
-    mcon $middle $y_out
-    drop $fold $y_fold
-    drop $out  $y_out
+two_finger_units {MN1 -3.0 fp ap  MN2 3.0 fn an} nfet_01v8 $y_mn 2.5 0.5 \
+    [dict create fp $y_fold fn $y_fold ap $y_out an $y_out]
+foreach net {fp ap fn an} y [list $y_fold $y_out $y_fold $y_out] {
+    drop $net $y
 }
 bus $y_fold -16.25 -2.11
 bus $y_fold   2.11 16.25
@@ -354,16 +356,14 @@ set y_out  [expr {$y_p1 - 0.6}]
 set y_vbpc [gate_y $y_p1 4   1 pfet]
 set y_enb  [gate_y $y_p1 10 -1 pfet]
 
-foreach {name x load out} {MPC1 -6.0 lp ap  MPC2 6.0 ln an} {
-    device $name pfet_01v8_lvt $x $y_p1 4 0.5 2
-    lassign [columns_of $x 0.5 2] left middle right
-    mcon $left   $y_load
-    mcon $right  $y_load
-    mcon $middle $y_out
+two_finger_units {MPC1 -6.0 lp ap  MPC2 6.0 ln an} pfet_01v8_lvt $y_p1 4 0.5 \
+    [dict create lp $y_load ln $y_load ap $y_out an $y_out]
+foreach x {-6.0 6.0} {
     gate_strip [expr {$x - 0.645}] [expr {$x + 0.645}] $y_vbpc
     mcon $x $y_vbpc
-    drop $load $y_load
-    drop $out  $y_out
+}
+foreach net {lp ap ln an} y [list $y_load $y_out $y_load $y_out] {
+    drop $net $y
 }
 bus $y_load -8.75 -5.11
 bus $y_load  5.11  8.75
@@ -419,13 +419,8 @@ set y_vdda [expr {$y_mp + 0.6}]
 set y_lp   $y_mp
 set y_ln   [expr {$y_mp - 0.6}]
 
-foreach {name x drain} {MP1a -7.8 lp  MP2a -2.6 ln  MP1b 2.6 lp  MP2b 7.8 ln} {
-    device $name pfet_01v8 $x $y_mp 2 2 2
-    lassign [columns_of $x 2 2] left middle right
-    mcon $left   $y_vdda
-    mcon $right  $y_vdda
-    mcon $middle [set y_$drain]
-}
+two_finger_units {MP1a -7.8 vdda lp  MP2a -2.6 vdda ln  MP1b 2.6 vdda lp  MP2b 7.8 vdda ln} \
+    pfet_01v8 $y_mp 2 2 [dict create vdda $y_vdda lp $y_lp ln $y_ln]
 bus $y_vdda -11.35 11.35
 bus $y_lp    -8.75  2.7
 bus $y_ln    -2.7   8.75
