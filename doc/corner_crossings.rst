@@ -9,9 +9,14 @@ gainwake-tia corner crossings
 
 The sign-off corners pair slow transistors with cold, low supply and high
 passives, and fast transistors with hot, high supply and low passives. The
-crossings of those ranges were run once, outside CI, on the schematic
-netlists of the commit that added this page. No bench missed a row there, so
-no new row was added.
+crossings of those ranges are run outside CI. The three crossings that
+``signoff sim`` reaches by moving one condition of a locked corner were run
+again, with the core extracted from its layout, on the commit that drew the
+core. The two passive crossings were run once, on the schematic netlists of
+the first landing, and were not run again after the core was redesigned and
+drawn, because they need the decks edited by hand. No bench missed a row at
+any crossing, so no new row was added. The tightest figure is the class-AB
+stage's open-loop HD3 at fast, hot and 1.62 V, 0.7 dB inside its row.
 
 1. Runs
 =======
@@ -42,7 +47,9 @@ ngspice, and their data files were read by the project's scripts.
 2. Results
 ==========
 
-All figures below come from the schematic.
+The first three rows come from the extracted core (bias block and feedback
+networks from their schematics) and the last two from the first landing's
+schematic. The stage HD3 is always taken on the class-AB schematic.
 
 .. list-table::
    :header-rows: 1
@@ -58,31 +65,31 @@ All figures below come from the schematic.
      - Stage HD3 (dB)
    * - slow, hot
      - 99.37
-     - 333
-     - -77.3
-     - 69.1 / 71.7
-     - 20.4 / 21.7
-     - 87.7
-     - 4.74
-     - -46.5
+     - 338
+     - -76.1
+     - 64.5 / 68.1
+     - 17.2 / 18.4
+     - 62.3
+     - 4.90
+     - -39.0
    * - fast, cold
      - 96.52
-     - 601
-     - -86.0
-     - 66.3 / 70.3
-     - 19.3 / 20.6
-     - 106.4
-     - 3.73
-     - -53.5
-   * - fast, hot, 1.62 V
-     - 97.06
-     - 588
-     - -69.1
-     - 71.6 / 70.8
-     - 22.4 / 19.2
-     - 77.5
-     - 3.74
+     - 607
+     - -85.3
+     - 56.9 / 62.9
+     - 14.8 / 15.5
+     - 85.6
+     - 3.80
      - -38.9
+   * - fast, hot, 1.62 V
+     - 97.05
+     - 601
+     - -65.1
+     - 67.9 / 71.5
+     - 17.1 / 20.3
+     - 61.6
+     - 3.88
+     - -32.7
    * - slow, low passives
      - 96.33
      - 616
