@@ -192,6 +192,10 @@ the extracted netlist at ss, -40 C:
   The vrab replica M42 and the helper M49 follow the pairs' density.
 
 The third set was kept. It leaves 2.6 degrees to the row at ss, -40 C.
+With the lower error-amplifier gain, the replicas' longer L moves the
+balance of `a` against `vrab` further, and the nominal Iq rose from 12 to
+about 17 uA at tt (14 to 18 uA over the corners). The Iq rows keep 10.7 to
+20.9 uA over every sample and corner, and the active power is 219 uW at tt.
 
 14. Device sizes outside the model ranges
 =========================================

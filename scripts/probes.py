@@ -324,7 +324,7 @@ def main():
     (Path(folder) / "run.log").write_text(result.stdout)
     print(result.stdout)
     errors = [line for line in result.stdout.splitlines()
-              if re.match(r"\s*error\b", line, re.I) or "Error:" in line]
+              if re.match(r"\s*error\b", line, re.I) or re.search(r"error:|\bfatal\b", line, re.I)]
     if result.returncode != 0 or errors:
         sys.exit(f"probes: ngspice failed ({result.returncode}): "
                  f"{errors[0].strip() if errors else 'see run.log'}")

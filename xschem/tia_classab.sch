@@ -8,7 +8,8 @@ T {tia_classab
 Class-AB output stage with two error amplifiers} -400 -500 0 0 0.5 0.5 {}
 T {EA_P: 2 uA a side, gain gm R/2 near 1.4, swing +/-0.16 V on the MP gate} 0 -150 0 0 0.25 0.25 {}
 T {EA_N: folded through two pMOS mirrors onto the MN replica} 700 -150 0 0 0.25 0.25 {}
-T {Each EA rests at its replica gate, so Iq = 6 x 2 uA by the W/L ratio.
+T {Each EA rests near its replica gate, so Iq is 6 x 2 uA by the W/L ratio,
+raised to 14 to 18 uA over the corners by the replicas' longer L.
 The resistor from the EA output to the replica gate bounds the gain
 and keeps the gate pole near 40 MHz.} -400 -380 0 0 0.2 0.2 {}
 T {LVT pair, W/L 2 keeps the EA gain and the local loop low, tail near 0.25 V at ss cold} 40 250 0 0 0.2 0.2 {}
@@ -16,8 +17,8 @@ T {tail 4 uA, vbea unit 1 um/uA at L=4} 160 420 0 0 0.2 0.2 {}
 T {MP replica, 2 x 3 um at L=1.5, 9 um2 so Iq follows the ratio} 40 -20 0 0 0.2 0.2 {}
 T {80 kohm bounds EA gain; 85 kohm left 51 degrees on the drawn local loop at ss cold} 470 100 0 0 0.2 0.2 {}
 T {MN replica, 2 x 3 um at L=1.5, 9 um2 so Iq follows the ratio} 1490 320 0 0 0.2 0.2 {}
-T {12 x 1 um fingers, Iq 12 uA, pushes 45 uA} 1940 -20 0 0 0.2 0.2 {}
-T {12 x 1 um fingers, Iq 12 uA} 1940 320 0 0 0.2 0.2 {}
+T {12 x 1 um fingers, Iq 17 uA at tt, pushes 45 uA} 1940 -20 0 0 0.2 0.2 {}
+T {12 x 1 um fingers, Iq 17 uA at tt} 1940 320 0 0 0.2 0.2 {}
 T {output wire, the loop break of the stability testbench} 2120 100 0 0 0.2 0.2 {}
 T {Rz 1.5 squares at a drawn width, low for the local loop} 2320 100 0 0 0.2 0.2 {}
 T {Cc 6 pF, four 27.5 um MIM units} 2520 100 0 0 0.2 0.2 {}
