@@ -295,7 +295,11 @@ def build(deck_path, root, header, netlist, folder):
     for name, cell in schematics.items():
         deck.setdefault(name, cell)
     cache = {}
-    units = lambda path: cache.setdefault(path, resolve(deck, schematics, path))
+
+    def units(path):
+        if path not in cache:
+            cache[path] = resolve(deck, schematics, path)
+        return cache[path]
 
     node = lambda path: resolve_node(deck, path)
     lines = []
