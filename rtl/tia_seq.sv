@@ -7,7 +7,7 @@
 
 module tia_seq #(
     parameter int STARTUP_CYCLES = 2,
-    parameter int READY_CYCLES   = 20
+    parameter int READY_CYCLES   = 14
 ) (
     input  logic clk,
     input  logic rst_n,

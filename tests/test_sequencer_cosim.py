@@ -142,8 +142,8 @@ def check_wake(waves, start, stop=None):
     assert_lag(startup_off, edges[4], "startup fall after two cycles")
 
     ready_on = only(inside("ready", "rise"), "ready rise")
-    assert_lag(ready_on, edges[22], "ready after twenty cycles")
-    assert 11e-6 <= ready_on - start <= 11.5e-6, f"ready {ready_on - start:.4g} s after the start"
+    assert_lag(ready_on, edges[16], "ready after fourteen cycles")
+    assert 8e-6 <= ready_on - start <= 8.5e-6, f"ready {ready_on - start:.4g} s after the start"
 
 
 def check_clear(waves, start, stop=None, settle=5e-9):
@@ -227,7 +227,7 @@ def test_unreadable_module_fails(vvp, tmp_path):
         simulate("seq_wake", tmp_path, garbage)
 
 
-@pytest.mark.parametrize("override", ["READY_CYCLES=19", "STARTUP_CYCLES=3"])
+@pytest.mark.parametrize("override", ["READY_CYCLES=13", "STARTUP_CYCLES=3"])
 def test_wrong_module_fails(vvp, tmp_path, override):
     wrong = tmp_path / "wrong.vvp"
     build = subprocess.run(["iverilog", "-g2012", "-s", "tia_seq", f"-Ptia_seq.{override}",

@@ -50,7 +50,7 @@ share the 1.62 to 1.98 V range.
 | clk | input | 2 MHz |
 | rst_n | input | asynchronous reset, active low |
 | enable | input | listen request, asynchronous |
-| ready | output | high once the output is valid, 20 clock cycles after the bias is enabled |
+| ready | output | high once the output is valid, 14 clock cycles after the bias is enabled |
 
 ## 3. Results
 
