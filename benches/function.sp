@@ -12,10 +12,17 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 set numdgt=12
-save v(outp) v(outn) v(ready) @iin[current]
+save v(outp) v(outn) v(ready) v(enable) v(vccd) @iin[current]
 tran 10n 115u
-meas tran tready when v(ready)=0.9 rise=1
-echo "ready_us = $&tready"
+
+* ready time from the logic's mid-level, which follows vccd
+meas tran vlogic find v(vccd) at=0.5u
+let half = vlogic / 2
+meas tran tenable when v(enable)=$&half rise=1
+meas tran tready when v(ready)=$&half rise=1
+let ready_us = (tready - tenable) * 1e6
+echo "ready_us = $&ready_us"
+
 let vod = v(outp) - v(outn)
 let isrc = @iin[current]
 wrdata function.dat vod isrc

@@ -10,10 +10,13 @@
 
 .control
 set num_threads=1
-save i(vdd) v(ready)
+save i(vdd) i(vdig) v(ready)
 tran 10n 20u
 meas tran iavg avg i(vdd) from=10u to=20u
+meas tran iavg_vccd avg i(vdig) from=10u to=20u
 let idd_na = -iavg * 1e9
+let idd_vccd_na = -iavg_vccd * 1e9
 echo "idd_na = $&idd_na"
+echo "idd_vccd_na = $&idd_vccd_na"
 .endc
 .end

@@ -7,6 +7,7 @@
 .include $ROOT/build/xschem/tia_bias.spice
 .include $ROOT/build/xschem/tia_fbnet.spice
 .include $ROOT/spice/tia.spice
+.include $ROOT/spice/tia_seq.spice
 .include $ROOT/spice/tia_macro.spice
 
 vdd   vdda 0 {vdd}

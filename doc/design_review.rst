@@ -11,7 +11,7 @@ The plan was reviewed before design work by reviewers who had no part in it.
 They worked concrete cases through it by hand and with small models, and the
 plan was fixed before any cell was drawn. A second reading of the plan added
 cases R1 and R2, and a review of the first transistor-level circuit, with
-single benches run at single corners, added DR13 to DR15. The table below keeps each finding with its failing case,
+single benches run at single corners, added DR13 to DR16. The table below keeps each finding with its failing case,
 its severity, the fix and the test or run of this project that covers it.
 Rows and benches named here are in ``signoff/tia.toml``.
 
@@ -146,6 +146,18 @@ Rows and benches named here are in ``signoff/tia.toml``.
      - 2 mV steps in series with the output wires, differential and common
        mode, read 0.5 us after the edge.
      - Row ``step_ringing`` takes the worst of the three steps.
+   * - DR16
+     - medium
+     - ``ready`` rises 20 cycles after ``bias_en``, 11 to 11.5 us after
+       ``enable``, while the output settles within 4.7 us. A chip that
+       waits for ``ready`` loses 6 us of every listening window, and
+       ``ready`` comes later than the 10 us that the wake-up allows.
+     - Ready count of 14 cycles, so ``ready`` rises 8 to 8.5 us after
+       ``enable``, still more than 3 us after the settled output at every
+       corner and mismatch sample.
+     - Row ``ready_time`` (enable to ``ready``, at most 10 us) beside the
+       order rows ``wakeup_ready_order``, ``wake_rail_order``,
+       ``wake_abort_order`` and ``wake_mismatch_order``.
    * - R1
      - high
      - A slow pole on `cmfb` or at the first stage is hidden from a break at

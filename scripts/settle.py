@@ -1,6 +1,6 @@
 # ------------------------------------------------------------------
 # settle.py
-# Wake-up settling, ready order and bias start-up
+# Wake-up settling, ready time and bias start-up
 # ------------------------------------------------------------------
 
 import argparse
@@ -84,6 +84,7 @@ def measure(arguments):
     ready_time = rises[0]
 
     figures = [("settle_us", (settled - start) * 1e6),
+               ("ready_us", (ready_time - start) * 1e6),
                ("ready_after_settle_us", (ready_time - settled) * 1e6)]
     if currents:
         ratios = [(f"bias_ratio_{name}", np.interp(ready_time, time, branch) / design)

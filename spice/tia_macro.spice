@@ -8,19 +8,21 @@
 xtia vdda vssa inp inn outp outn vcm ibias bias_en startup tia
 
 * ------------------------------------------------------------------
-* Sequencer
+* Sequencer and its pin drivers
 * ------------------------------------------------------------------
 
-aseq_in  [%vd(clk vssd) %vd(rst_n vssd) %vd(enable vssd)] [clk_d rst_n_d enable_d] seq_in
-aseq     [clk_d rst_n_d enable_d] [bias_en_d startup_d ready_d] seq_logic
-aseq_out [bias_en_d startup_d ready_d] [%vd(bias_en vssd) %vd(startup vssd) %vd(ready vssd)] seq_out
+* The bridges meet the pins and the bias block only through the kit's own
+* cells on vccd, so the logic's edges, drive and leakage come from transistors.
+xseq clk_s rst_n_s enable_s bias_en_s startup_s ready_s vssd tia_seq
 
-* The d_cosim delay of 1 ns stands in for clock-to-output. Every delay and
-* edge is written out, because XSPICE defaults each of them to 1 ns.
-* ngspice lowercases the sim_args path, so a deck run by hand needs a project
-* root in lower case. Sign-off links the module into its run folder instead.
-.model seq_in    adc_bridge in_low={vccd/2} in_high={vccd/2} rise_delay=100p fall_delay=100p
-.model seq_logic d_cosim    simulation="ivlng" sim_args=["$ROOT/build/cosim/tia_seq.vvp"] delay=1n
-.model seq_out   dac_bridge out_low=0 out_high={vccd} out_undef={vccd/2} t_rise=1n t_fall=1n
+* input buffers
+xin_clk    clk       vssd vssd vccd vccd clk_s     sky130_fd_sc_hd__clkbuf_1
+xin_rst_n  rst_n     vssd vssd vccd vccd rst_n_s   sky130_fd_sc_hd__buf_1
+xin_enable enable    vssd vssd vccd vccd enable_s  sky130_fd_sc_hd__buf_1
+
+* output drivers
+xout_bias_en bias_en_s vssd vssd vccd vccd bias_en sky130_fd_sc_hd__buf_2
+xout_startup startup_s vssd vssd vccd vccd startup sky130_fd_sc_hd__buf_2
+xout_ready   ready_s   vssd vssd vccd vccd ready   sky130_fd_sc_hd__buf_2
 
 .ends tia_macro

@@ -45,6 +45,7 @@ def settle(path, *currents, window=3e-6):
 def test_exponential_settle_time(tmp_path):
     figures = passes(settle(record(tmp_path)))
     assert figures["settle_us"] == pytest.approx(SETTLE * 1e6, abs=0.01)
+    assert figures["ready_us"] == pytest.approx(11, abs=0.01)
     assert figures["ready_after_settle_us"] == pytest.approx((11e-6 - SETTLE) * 1e6, abs=0.01)
     assert "bias_ratio" not in figures
 
@@ -74,6 +75,7 @@ def test_ready_before_settle_is_negative(tmp_path):
 def test_ready_glitch_counts_as_its_first_rise(tmp_path):
     ready = lambda t: edge(t, ENABLE + 1e-6) - edge(t, ENABLE + 1.2e-6) + edge(t, ENABLE + 11e-6)
     figures = passes(settle(record(tmp_path, ready=ready)))
+    assert figures["ready_us"] == pytest.approx(1, abs=0.01)
     assert figures["ready_after_settle_us"] == pytest.approx((1e-6 - SETTLE) * 1e6, abs=0.01)
 
 
@@ -88,6 +90,7 @@ def test_settle_counts_from_the_last_enable_edge(tmp_path):
     enable = lambda t: edge(t, 0.5e-6) - edge(t, 0.8e-6) + edge(t, again)
     figures = passes(settle(record(tmp_path, enable=enable)))
     assert figures["settle_us"] == pytest.approx((SETTLE + 1e-6) * 1e6, abs=0.01)
+    assert figures["ready_us"] == pytest.approx(12, abs=0.01)
 
 
 def test_bias_ratio_at_ready(tmp_path):

@@ -56,7 +56,7 @@ def simulate(case, workdir, vvp_path, vccd=VCCD):
 
     deck = expand(CASES / f"{case}.sp")
     assert "set num_threads=1" in deck
-    assert f'"{VVP}"' in deck, "the macro does not load the built module"
+    assert f'"{VVP}"' in deck, "the sequencer does not load the built module"
 
     # ngspice lowercases the sim_args path, so the module is linked into the
     # run folder under a lowercase name, as sign-off does.

@@ -5,16 +5,7 @@ sequencer short enable pulses and an aborted wake-up
 * ------------------------------------------------------------------
 
 .param vccd = 1.8
-.include $ROOT/spice/tia_macro.spice
-
-* ------------------------------------------------------------------
-* Stand-in TIA
-* ------------------------------------------------------------------
-
-.subckt tia vdda vssa inp inn outp outn vcm ibias bias_en startup
-cbias_en bias_en vssa 20f
-cstartup startup vssa 20f
-.ends tia
+.include $ROOT/spice/tia_seq.spice
 
 * ------------------------------------------------------------------
 * Bench
@@ -23,7 +14,6 @@ cstartup startup vssa 20f
 * Pulses of 0.3 us and 0.8 us span at most two clock edges, so neither
 * may reach bias_en. The wake-up at 4.1 us is dropped 2 us in and
 * raised again at 7.1 us.
-vvdd   vdd        0 {vccd}
 vclk   clk_src    0 pulse(0 {vccd} 250n 1n 1n 249n 500n)
 ven    enable_src 0 pwl(0 0
 +                       1.1u 0  1.101u {vccd}  1.4u {vccd}  1.401u 0
@@ -38,17 +28,19 @@ rrst   rst_n_src  rst_n  1k
 cclk   clk    0 10f
 cen    enable 0 10f
 crst   rst_n  0 10f
-cready ready  0 20f
+cbias_en bias_en 0 20f
+cstartup startup 0 20f
+cready   ready   0 20f
 
-xmacro vdd 0 vdd 0 inp inn outp outn vcm ibias clk rst_n enable ready tia_macro
+xseq clk rst_n enable bias_en startup ready 0 tia_seq
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(clk) v(rst_n) v(enable) v(xmacro.bias_en) v(xmacro.startup) v(ready)
+save v(clk) v(rst_n) v(enable) v(bias_en) v(startup) v(ready)
 tran 5n 20u
-wrdata seq_abort.txt v(clk) v(rst_n) v(enable) v(xmacro.bias_en) v(xmacro.startup) v(ready)
+wrdata seq_abort.txt v(clk) v(rst_n) v(enable) v(bias_en) v(startup) v(ready)
 .endc
 
 .end

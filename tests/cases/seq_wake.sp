@@ -5,22 +5,12 @@ sequencer wake-up, then power-down with the clock stopped
 * ------------------------------------------------------------------
 
 .param vccd = 1.8
-.include $ROOT/spice/tia_macro.spice
-
-* ------------------------------------------------------------------
-* Stand-in TIA
-* ------------------------------------------------------------------
-
-.subckt tia vdda vssa inp inn outp outn vcm ibias bias_en startup
-cbias_en bias_en vssa 20f
-cstartup startup vssa 20f
-.ends tia
+.include $ROOT/spice/tia_seq.spice
 
 * ------------------------------------------------------------------
 * Bench
 * ------------------------------------------------------------------
 
-vvdd   vdd        0 {vccd}
 vclk   clk_src    0 pulse(0 {vccd} 250n 1n 1n 249n 500n 32)
 ven    enable_src 0 pwl(0 0  3.1u 0  3.101u {vccd}  17.3u {vccd}  17.301u 0)
 vrst   rst_n_src  0 pwl(0 0  0.1u 0  0.101u {vccd})
@@ -31,17 +21,19 @@ rrst   rst_n_src  rst_n  1k
 cclk   clk    0 10f
 cen    enable 0 10f
 crst   rst_n  0 10f
-cready ready  0 20f
+cbias_en bias_en 0 20f
+cstartup startup 0 20f
+cready   ready   0 20f
 
-xmacro vdd 0 vdd 0 inp inn outp outn vcm ibias clk rst_n enable ready tia_macro
+xseq clk rst_n enable bias_en startup ready 0 tia_seq
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(clk) v(rst_n) v(enable) v(xmacro.bias_en) v(xmacro.startup) v(ready)
+save v(clk) v(rst_n) v(enable) v(bias_en) v(startup) v(ready)
 tran 5n 18u
-wrdata seq_wake.txt v(clk) v(rst_n) v(enable) v(xmacro.bias_en) v(xmacro.startup) v(ready)
+wrdata seq_wake.txt v(clk) v(rst_n) v(enable) v(bias_en) v(startup) v(ready)
 .endc
 
 .end

@@ -42,7 +42,7 @@ share the 1.62 to 1.98 V range.
 | Pin | Direction | Function |
 |---|---|---|
 | vdda, vssa | supply | analog supply |
-| vccd, vssd | supply | sequencer supply; the sequencer is a d_cosim model whose bridges take their levels from the `vccd` parameter |
+| vccd, vssd | supply | sequencer supply; the sequencer is a d_cosim model whose pins and outputs pass through the kit's standard cells (sky130_fd_sc_hd buffers) on `vccd` |
 | inp, inn | input | mixer current, common mode 0.6 V |
 | outp, outn | output | differential voltage, common mode 0.6 V |
 | vcm | input | 0.6 V common-mode reference |
