@@ -9,7 +9,8 @@ XSCHEMRC := xschem/xschemrc
 CELLS    := tia_bias tia_fc tia_classab tia_cmfb tia_fbnet
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all setup netlists core layout cosim characterise test unit clean mismatch-records layout-picture
+.PHONY: all setup netlists core layout cosim characterise test unit clean mismatch-records layout-picture \
+        datasheet-plots datasheet-tables
 
 all: netlists core layout cosim
 
@@ -106,6 +107,16 @@ PYTHON_EXE ?= python3
 layout-picture: setup all
 	signoff extract signoff/core.toml tia_core
 	$(PYTHON_EXE) scripts/layout_png.py build/extracted/tia_core.gds tia_core doc/tia_core_layout.png
+
+# The datasheet's plots: bench runs of the extracted core, then the PNGs and their list
+datasheet-plots: setup all
+	$(PYTHON) scripts/datasheet_plots.py simulate --runs build/plots
+	$(PYTHON) scripts/datasheet_plots.py plot --runs build/plots --out doc/figures
+
+# The datasheet's tables, from the folder that a whole signoff run of tia.toml leaves
+datasheet-tables:
+	$(PYTHON) scripts/datasheet_tables.py --out doc/datasheet_tables.rst \
+	    "signoff run signoff/tia.toml=build/signoff/tia"
 
 clean:
 	rm -rf build

@@ -29,5 +29,11 @@ let edge = tz10k - 3
 meas ac f3db when tzdb=edge fall=1
 echo "tz_10k_dbohm = $&tz10k"
 echo "bw_hz = $&f3db"
+
+* curve for the datasheet, set after the figures so that they print as before
+set wr_singlescale
+set wr_vecnames
+set numdgt=12
+wrdata ac.dat tzdb
 .endc
 .end

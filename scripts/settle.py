@@ -21,6 +21,23 @@ def rising(time, signal, threshold):
     return time[edges] + share * (time[edges + 1] - time[edges])
 
 
+def final_value(time, output, start, window):
+    """Mean output over the window at the end of the record, and the 1 % band."""
+    if not 0 < window < time[-1] - start:
+        raise wave.WaveError(f"final-value window {window:g} s does not fit after enable")
+    tail = time >= time[-1] - window
+    if np.count_nonzero(tail) < 2:
+        raise wave.WaveError("final-value window holds fewer than 2 points")
+    final = np.trapezoid(output[tail], time[tail]) / (time[tail][-1] - time[tail][0])
+    band = BAND * abs(final)
+    if band == 0:
+        raise wave.WaveError("final value is zero")
+    if np.max(np.abs(output[tail] - final)) > FLATNESS * band:
+        raise wave.WaveError(f"output moves by more than {FLATNESS * BAND:.2%} in the "
+                             "final-value window")
+    return final, band
+
+
 def measure(arguments):
     currents = {}
     for spec in arguments.currents:
@@ -40,20 +57,7 @@ def measure(arguments):
         raise wave.WaveError("enable has no rising edge")
     start = edges[-1]
 
-    # final value and band
-    window = arguments.final_window
-    if not 0 < window < time[-1] - start:
-        raise wave.WaveError(f"final-value window {window:g} s does not fit after enable")
-    tail = time >= time[-1] - window
-    if np.count_nonzero(tail) < 2:
-        raise wave.WaveError("final-value window holds fewer than 2 points")
-    final = np.trapezoid(output[tail], time[tail]) / (time[tail][-1] - time[tail][0])
-    band = BAND * abs(final)
-    if band == 0:
-        raise wave.WaveError("final value is zero")
-    if np.max(np.abs(output[tail] - final)) > FLATNESS * band:
-        raise wave.WaveError(f"output moves by more than {FLATNESS * BAND:.2%} in the "
-                             "final-value window")
+    final, band = final_value(time, output, start, arguments.final_window)
 
     # last exit from the band
     after = np.flatnonzero(time >= start)

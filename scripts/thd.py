@@ -17,14 +17,19 @@ VPPD_TARGET  = 1.00
 VPPD_SPREAD  = 0.02
 
 
+def spectrum(name, column, freq, periods):
+    """Samples of the last whole periods and the amplitude in each FFT bin."""
+    time, signal = wave.read(name, [column])
+    _, (samples,) = wave.last_periods(time, [signal], freq, periods, PER_PERIOD, MAX_STEP)
+    return samples, np.abs(np.fft.rfft(samples)) * 2 / len(samples)
+
+
 def measure(arguments):
-    time, signal = wave.read(arguments.file, [arguments.signal])
-    _, (samples,) = wave.last_periods(time, [signal], arguments.freq, arguments.periods,
-                                      PER_PERIOD, MAX_STEP)
+    samples, bins = spectrum(arguments.file, arguments.signal, arguments.freq,
+                             arguments.periods)
 
     # bin k * periods holds harmonic k, because the window spans whole periods
-    spectrum = np.abs(np.fft.rfft(samples)) * 2 / len(samples)
-    amplitude = {k: spectrum[k * arguments.periods] for k in [1, *HARMONICS]}
+    amplitude = {k: bins[k * arguments.periods] for k in [1, *HARMONICS]}
     if np.ptp(samples) == 0 or amplitude[1] < np.ptp(samples) / 4:
         raise wave.WaveError(f"no tone at {arguments.freq:g} Hz carries the signal")
 

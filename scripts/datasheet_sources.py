@@ -1,0 +1,97 @@
+# ------------------------------------------------------------------
+# datasheet_sources.py
+# Netlist source of each bench, and run stamps
+# ------------------------------------------------------------------
+"""Which netlist each bench's figures come from, for the datasheet.
+
+Sign-off words every row of a configuration of kind models as met on the
+schematic, the extracted core included, so its netlist column cannot tell the
+two apart. The source of a bench is therefore kept in the table below, with
+its reason, and each run folder is checked against it.
+"""
+
+import re
+import subprocess
+from pathlib import Path
+
+EXTRACTED = "extracted layout"
+SCHEMATIC = "schematic"
+
+# bench: (source in a run without --schematic, reason)
+BENCHES = {
+    "ac":             (EXTRACTED, "command bench on the cells tia_bias, tia_core and tia_fbnet"),
+    "noise":          (EXTRACTED, "command bench on the cells tia_bias, tia_core and tia_fbnet"),
+    "thd":            (EXTRACTED, "command bench on the cells tia_bias, tia_core and tia_fbnet"),
+    "power":          (EXTRACTED, "command bench on the cells tia_bias, tia_core and tia_fbnet"),
+    "offset":         (EXTRACTED, "command bench on the cells tia_bias, tia_core and tia_fbnet"),
+    "headroom":       (EXTRACTED, "command bench on the cells tia_bias, tia_core and tia_fbnet"),
+    "stability":      (EXTRACTED, "command bench on the cells tia_bias, tia_core and tia_fbnet"),
+    "wake":           (EXTRACTED, "command bench on the cells tia_bias, tia_core and tia_fbnet"),
+    "wake_rail":      (EXTRACTED, "command bench on the cells tia_bias, tia_core and tia_fbnet"),
+    "wake_abort":     (EXTRACTED, "command bench on the cells tia_bias, tia_core and tia_fbnet"),
+    "function":       (EXTRACTED, "deck bench whose macro instantiates tia_core, which sign-off "
+                                  "supplies from the layout"),
+    "pdown":          (EXTRACTED, "deck bench whose macro instantiates tia_core, which sign-off "
+                                  "supplies from the layout"),
+    "stability_cmfb": (SCHEMATIC, "the cmfb net lies inside the drawn core, so the deck wires "
+                                  "the core's xschem cells itself"),
+    "classab_hd3":    (SCHEMATIC, "one output stage alone, from its xschem cell, since the drawn "
+                                  "core holds both stages"),
+    "fbnet_noise":    (SCHEMATIC, "the feedback network alone, which is not drawn"),
+}
+
+CORE_LEAVES = ("tia_fc", "tia_classab", "tia_cmfb")
+
+
+class SourceError(Exception):
+    pass
+
+
+def source(bench, schematic_run=False):
+    """Source of a bench's figures; a run with --schematic has no extracted core."""
+    if bench not in BENCHES:
+        raise SourceError(f"bench {bench} has no entry in the source table")
+    if schematic_run:
+        return SCHEMATIC
+    return BENCHES[bench][0]
+
+
+def observed(run):
+    """Source that a run folder's deck and cells show."""
+    run = Path(run)
+    try:
+        cells = (run / "cells.spice").read_text()
+        deck = (run / "run.sp").read_text()
+    except OSError as error:
+        raise SourceError(f"{run}: cannot read its deck or cells ({error.strerror})")
+    extracted_core = re.search(r"^\* tia_core, extracted by Magic$", cells, re.M)
+
+    # a deck that brings the core's leaf cells itself runs them, whatever sign-off supplies
+    own_leaves = [name for name in CORE_LEAVES
+                  if re.search(rf"^\.subckt\s+{name}\s", deck, re.M | re.I)]
+    if extracted_core and not own_leaves:
+        return EXTRACTED
+    return SCHEMATIC
+
+
+def check(bench, run, schematic_run=False):
+    expected = source(bench, schematic_run)
+    seen = observed(run)
+    if seen != expected:
+        raise SourceError(f"{run}: the source table gives {expected} for {bench}, "
+                          f"the run folder shows {seen}")
+    return expected
+
+
+def commit():
+    """Short commit of the work tree, marked when the tree has local changes."""
+    try:
+        head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True,
+                              text=True, check=True).stdout.strip()
+        status = subprocess.run(["git", "status", "--porcelain"],
+                                capture_output=True, text=True, check=True).stdout
+    except (OSError, subprocess.CalledProcessError) as error:
+        raise SourceError(f"git cannot name the commit: {error}")
+    if not head:
+        raise SourceError("git printed no commit")
+    return head + (" with local changes" if status.strip() else "")
