@@ -16,6 +16,12 @@ from pathlib import Path
 
 EXTRACTED = "extracted layout"
 SCHEMATIC = "schematic"
+MODEL     = "model"
+RTL       = "RTL simulation"
+ROUTED    = "routed layout"
+
+# sources that come from no netlist of the macro, and the run file that shows each
+WITHOUT_NETLIST = {RTL: "tia_seq_tb.log", ROUTED: "final_report.log"}
 
 # bench: (source in a run without --schematic, reason)
 BENCHES = {
@@ -38,6 +44,10 @@ BENCHES = {
     "classab_hd3":    (SCHEMATIC, "one output stage alone, from its xschem cell, since the drawn "
                                   "core holds both stages"),
     "fbnet_noise":    (SCHEMATIC, "the feedback network alone, which is not drawn"),
+    "model":          (MODEL,     "the model fitted to block runs of the cells tia_bias, tia_core "
+                                  "and tia_fbnet, and compared with the same cells"),
+    "sequencer":      (RTL,       "the sequencer's RTL in Icarus"),
+    "flow":           (ROUTED,    "the sequencer after the OpenROAD flow on sky130hd"),
 }
 
 CORE_LEAVES = ("tia_fc", "tia_classab", "tia_cmfb")
@@ -51,7 +61,7 @@ def source(bench, schematic_run=False):
     """Source of a bench's figures; a run with --schematic has no extracted core."""
     if bench not in BENCHES:
         raise SourceError(f"bench {bench} has no entry in the source table")
-    if schematic_run:
+    if schematic_run and BENCHES[bench][0] in (EXTRACTED, SCHEMATIC):
         return SCHEMATIC
     return BENCHES[bench][0]
 
@@ -76,6 +86,14 @@ def observed(run):
 
 def check(bench, run, schematic_run=False):
     expected = source(bench, schematic_run)
+    if BENCHES[bench][0] in WITHOUT_NETLIST:
+        expected = BENCHES[bench][0]
+        if not (Path(run) / WITHOUT_NETLIST[expected]).is_file():
+            raise SourceError(f"{run}: no {WITHOUT_NETLIST[expected]}, so it is no {expected} run")
+        return expected
+    if BENCHES[bench][0] == MODEL:
+        seen = observed(run)
+        return f"{MODEL}, against the {seen}"
     seen = observed(run)
     if seen != expected:
         raise SourceError(f"{run}: the source table gives {expected} for {bench}, "

@@ -256,6 +256,26 @@ def test_deck_with_its_own_leaf_cells_is_schematic(tmp_path):
         sources.check("wake", folder)
 
 
+def test_model_names_the_netlist_it_was_fitted_to(tmp_path):
+    extracted = run_folder(tmp_path / "ext", "extracted", "core")
+    schematic = run_folder(tmp_path / "sch", "schematic", "core")
+    assert sources.check("model", extracted) == "model, against the extracted layout"
+    assert sources.check("model", schematic, schematic_run=True) == "model, against the schematic"
+
+
+def test_logic_runs_need_their_own_log(tmp_path):
+    folder = tmp_path / "tt"
+    folder.mkdir()
+    with pytest.raises(sources.SourceError, match="tia_seq_tb.log"):
+        sources.check("sequencer", folder)
+    with pytest.raises(sources.SourceError, match="final_report.log"):
+        sources.check("flow", folder)
+    (folder / "tia_seq_tb.log").write_text("summary\n")
+    assert sources.check("sequencer", folder) == sources.RTL
+    (folder / "final_report.log").write_text("report\n")
+    assert sources.check("flow", folder) == sources.ROUTED
+
+
 def test_unknown_bench_and_missing_folder_fail(tmp_path):
     with pytest.raises(sources.SourceError):
         sources.source("nobench")
