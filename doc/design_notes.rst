@@ -251,3 +251,48 @@ currents and takes the worst margin.
 - In the core, the class-AB `hold` pins lie 1 um from the CMFB's `outp` and
   `outn` pins, so the outp and outn tracks run below hold and holdb, where
   no drop crosses a drop of another net.
+
+18. Ready time printed in seconds by the function bench
+======================================================
+
+The ``function`` deck printed ``ready_us`` as the absolute time of the
+ready edge in seconds (9.25e-06) and found that edge at a fixed 0.9 V.
+No row read it, so nothing failed. The deck now takes the edge and the
+enable edge at half of ``vccd`` and prints their difference in
+microseconds (8.25 us at ss, 1.62 V, -40 C). The wake-up benches take the
+same figure from ``scripts/settle.py``, which holds row ``ready_time``.
+
+19. Unknown outputs counted on known zeros in the reset test
+============================================================
+
+The first reset test counted every sample as unknown, because Icarus 13
+returned 1 from ``$isunknown`` applied to a concatenation of three known
+zeros. The test now reduces the outputs with an XOR into one vector and
+compares that with X, which Icarus evaluates correctly. The RTL with its
+asynchronous clear removed still shows 225 or more unknown samples.
+
+20. OpenROAD crash when counting fanout violations
+==================================================
+
+In a fresh OpenROAD 26Q2 session, ``sta::max_fanout_violation_count``
+ended with signal 11. ``flow/report.tcl`` runs ``report_check_types
+-max_slew -max_capacitance -max_fanout -violators`` first, after which the
+count returns.
+
+21. Hold buffers from a shared clock uncertainty
+================================================
+
+One clock uncertainty of 1 ns also applied to hold, and the flow inserted
+about 30 delay cells, some in front of the outputs. The SDC now gives
+1.0 ns for setup and 0.05 ns for hold. Six repair buffers remain, and the
+hold slack is 0.152 ns at the fast corner with the 5 % derate.
+
+22. Short output states missed by sampled counts
+================================================
+
+The testbench first counted output events at its comparison points, every
+250 ns, and missed states shorter than that, such as ``bias_en`` cleared
+100 ns after it rose. That gave false coverage misses. Events are now
+counted on the output edges, and the end of ``startup`` is judged 0.1 ns
+after its fall, because a clear drops ``bias_en`` and ``startup``
+together.
