@@ -10,7 +10,7 @@ CELLS    := tia_bias tia_fc tia_classab tia_cmfb tia_fbnet
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
 .PHONY: all setup netlists core layout cosim characterise test unit clean mismatch-records layout-picture \
-        datasheet-plots datasheet-tables
+        datasheet-plots datasheet-tables blocker-sweeps
 
 all: netlists core layout cosim
 
@@ -100,6 +100,16 @@ mismatch-records: setup all
 	    --intro "Offset and output-stage Iq at ss, 1.62 V, -40 C, with the core extracted from its layout and the bias block and feedback networks from their schematics, once with a second mismatch seed and once with 100 samples. Both runs are made by make mismatch-records outside CI, and every row is recorded whether met or missed. The status column is the wording of the sign-off command, which says on the schematic for every configuration of kind models, the extracted core included." \
 	    "Second seed, 30 samples=$(OFFSET_SEED2)=build/records/offset_seed2/spec/table.md" \
 	    "Seed 1, 100 samples=$(OFFSET_100)=build/records/offset_100/spec/table.md"
+
+# Blocker and linearity sweeps on the model fitted at tt, with one case on
+# transistors; about 3 minutes on one core.
+BLOCKER_RUN := build/blocker/model_tt
+
+blocker-sweeps: setup all
+	rm -rf $(BLOCKER_RUN)
+	signoff sim signoff/tia.toml model --corner tt -j 2 --out $(BLOCKER_RUN)
+	$(PYTHON) -m model.blockers --run $(BLOCKER_RUN) \
+	    --record doc/blocker_sweeps.rst --plot doc/blocker_sweeps.png
 
 # The picture of the drawn core in the docs, from the GDS that sign-off writes
 PYTHON_EXE ?= python3

@@ -14,8 +14,9 @@ start with `*@`:
     *@ let room = margin(xdut.xbias.xm36)
 
 id() is the sum of the drain currents of every unit drawn for the device,
-vds() and vdsat() are those of its first unit (one drawn drain first where
-there is one), and margin() is the smallest
+and gm() and gds() the sums of their transconductances and output
+conductances. vds() and vdsat() are those of its first unit (one drawn drain
+first where there is one), and margin() is the smallest
 |V_DS| - |V_DSAT| over its units. An index after the call, as in
 id(xdut.xcore.xfc.xmt)[last], applies to every vector inside it. node()
 names a net by its schematic path, as xcore.xabp.d, which a flat cell
@@ -178,7 +179,7 @@ def resolve(deck, schematics, path):
 # Directives
 # ------------------------------------------------------------------
 
-CALL = re.compile(r"\b(id|vds|vdsat|margin|node)\(([\w.]+)\)(\[\w+\])?")
+CALL = re.compile(r"\b(id|gm|gds|vds|vdsat|margin|node)\(([\w.]+)\)(\[\w+\])?")
 
 
 def resolve_node(deck, path):
@@ -216,8 +217,8 @@ def expand(line, units, node=None):
                 raise ProbeError(f"no netlist to find {path} in")
             return node(path) + index
         found = units(path)
-        if kind == "id":
-            return "(" + " + ".join(f"@{unit}[id]{index}" for unit in found) + ")"
+        if kind in ("id", "gm", "gds"):
+            return "(" + " + ".join(f"@{unit}[{kind}]{index}" for unit in found) + ")"
         if kind in ("vds", "vdsat"):
             text = f"@{found[0]}[{kind}]{index}"
             if kind == "vds" and found[0] in getattr(found, "swapped", ()):
@@ -273,6 +274,31 @@ def inline(path, root, supplied, seen=()):
     return "\n".join(out)
 
 
+def resolver(body, netlist_text, root):
+    """Function from a schematic device path to its units in a run of body on netlist_text."""
+    deck = read_subckts(body)
+    deck.update(read_subckts(netlist_text))
+    schematics = read_schematics(root)
+    for name, cell in schematics.items():
+        deck.setdefault(name, cell)
+    cache = {}
+
+    def units(path):
+        if path not in cache:
+            cache[path] = resolve(deck, schematics, path)
+        return cache[path]
+
+    return units, lambda path: resolve_node(deck, path)
+
+
+def device_units(deck_path, root, netlist, paths):
+    """ngspice names of the units of each schematic device path, for a deck run on netlist."""
+    netlist_text = Path(netlist).read_text()
+    body = inline(deck_path, root, set(read_subckts(netlist_text)))
+    units, _ = resolver(body, netlist_text, root)
+    return {path: list(units(path)) for path in paths}
+
+
 def build(deck_path, root, header, netlist, folder):
     netlist_text = Path(netlist).read_text()
     supplied = set(read_subckts(netlist_text))
@@ -289,19 +315,7 @@ def build(deck_path, root, header, netlist, folder):
     if "$ROOT" in body:
         raise ProbeError("a $ROOT reference is left that is not an include or a module")
 
-    deck = read_subckts(body)
-    deck.update(read_subckts(netlist_text))
-    schematics = read_schematics(root)
-    for name, cell in schematics.items():
-        deck.setdefault(name, cell)
-    cache = {}
-
-    def units(path):
-        if path not in cache:
-            cache[path] = resolve(deck, schematics, path)
-        return cache[path]
-
-    node = lambda path: resolve_node(deck, path)
+    units, node = resolver(body, netlist_text, root)
     lines = []
     for line in logical_lines(body):
         lines.append(expand(line, units, node) if line.startswith("*@") else line)

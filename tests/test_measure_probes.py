@@ -148,6 +148,27 @@ def test_vds_and_vdsat_read_the_first_unit(tmp_path):
     assert line == f"let v = @{M2_UNITS[0]}[vds] - @{M2_UNITS[0]}[vdsat][0]"
 
 
+def test_gm_and_gds_are_sums_over_units(tmp_path):
+    line, = built(tmp_path, "*@ let g = gm(xdut.xmir.xm2) / gds(xdut.xmir.xm2)[0]")
+    gm = " + ".join(f"@{unit}[gm]" for unit in M2_UNITS)
+    gds = " + ".join(f"@{unit}[gds][0]" for unit in M2_UNITS)
+    assert line == f"let g = ({gm}) / ({gds})"
+
+
+def test_save_of_gm_lists_every_unit(tmp_path):
+    line, = built(tmp_path, "*@ save gm(xdut.xmir.xm2)")
+    assert line == "save " + " ".join(f"@{unit}[gm]" for unit in M2_UNITS)
+
+
+def test_device_units_match_the_resolved_path(tmp_path):
+    root = project(tmp_path, "probes_stage.spice")
+    bench = root / "bench.sp"
+    bench.write_text((CASES / "probes_stage.sp").read_text())
+    found = probes.device_units(bench, root, CASES / "probes_stage_flat.spice",
+                                ["xdut.xmir.xm2", "xdut.xmp"])
+    assert found == {"xdut.xmir.xm2": M2_UNITS, "xdut.xmp": [f"m.xdut.x6.{PFET}"]}
+
+
 def test_save_lists_every_vector_it_needs(tmp_path):
     line, = built(tmp_path, "*@ save id(xdut.xmp) margin(xdut.xmir.xm2)")
     needed = [f"@m.xdut.x6.{PFET}[id]"]
@@ -257,6 +278,14 @@ def test_drain_voltage_with_first_unit_swapped(tmp_path):
     figures = echoed(script(tmp_path, CASES / "probes_diode.sp", netlist="probes_diode_swapped.spice"))
     assert figures["total"] == pytest.approx(10e-6, rel=2e-3)
     assert figures["drain"] == pytest.approx(figures["node"], abs=2e-3)
+
+
+@pytest.mark.parametrize("netlist", ["probes_diode.spice", "probes_diode_flat.spice"])
+def test_summed_gm_and_gds_give_the_diode_conductance(tmp_path, netlist):
+    # The flat cell splits the device into two units, each carrying half. The
+    # device's series resistances take 0.3 % off the conductance at the pin.
+    figures = echoed(script(tmp_path, CASES / "probes_diode_gm.sp", netlist=netlist))
+    assert figures["sum"] == pytest.approx(figures["conductance"], rel=1e-2)
 
 
 def test_ngspice_error_exits_non_zero(tmp_path):

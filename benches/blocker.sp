@@ -1,0 +1,42 @@
+* blocker: in-band tone with and without an out-of-band blocker
+* ------------------------------------------------------------------
+* blocker.sp
+* In-band gain under one out-of-band blocker
+* ------------------------------------------------------------------
+
+.include $ROOT/benches/listen_netlist.spice
+
+* tone and blocker set by the model's blocker sweeps
+.include blocker_case.spice
+
+* floating mixer currents, 100 Mohm source resistance
+iin  inn inp dc 0 sin(0 {tone} {ftone})
+iblk inn inp dc 0 sin(0 {block} {fblock})
+rsrc inp inn 100meg
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+set numdgt=12
+op
+
+* live operating point: input-pair tail above half its 20 uA
+*@ let itail = abs(id(xdut.xcore.xfc.xmt))
+echo "itail_ua = $&itail"
+if itail < 10u
+  echo "dead operating point, no figures"
+  quit
+end
+
+tran 1n 30u 0 2n
+let vod = v(outp) - v(outn)
+wrdata blocker_on.dat vod
+
+alterparam block = 0
+reset
+tran 1n 30u 0 2n
+let vod = v(outp) - v(outn)
+wrdata blocker_off.dat vod
+.endc
+.end

@@ -141,12 +141,25 @@ Two commands do everything on a fresh machine of this kind, set-up included:
 | Command | What it does |
 |---|---|
 | `make characterise` | installs the packages, netlists the leaf cells, joins the core's schematic, draws the core with Magic, builds the sequencer for d_cosim, then runs `signoff run signoff/core.toml` and `signoff run signoff/tia.toml` |
-| `make test` | the same build, the unit tests of the measurement scripts, the device probes, the model ranges and the sequencer (`pytest`), then both sign-off runs |
+| `make test` | the same build, the unit tests of the measurement scripts, the device probes, the model ranges, the behavioural model and the sequencer (`pytest`), then both sign-off runs |
 
 CI runs `.ci/run`, which calls `make test` and prints `signoff/pending`.
-Two targets run outside CI and write their results into the docs:
+Three targets run outside CI and write their results into the docs:
 `make mismatch-records` (offset and Iq with a second seed and with 100
-samples) and `make layout-picture` (the picture of the drawn core).
+samples), `make layout-picture` (the picture of the drawn core) and
+`make blocker-sweeps` (out-of-band blockers, intermodulation and linearity
+on the behavioural model fitted at tt, with one blocker case on
+transistors, written to the gainwake-tia blocker records in about
+three minutes).
+
+The behavioural model in `model/` is the differential half circuit of the
+amplifier, with the two stages, Cc and Rz, the feedback networks and the
+bench loads. The sign-off bench `model` fits it at each corner to small
+block runs on the same netlists (the stages' admittances and noise
+currents, their large-signal curves and the feedback network's
+admittances), runs the closed-loop TIA on transistors beside it and prints
+both sets of figures, `model_...` and `sim_...`, with the bandwidth error
+of row `model_bandwidth`.
 
 The project needs `signoff`, the sign-off command installed on this machine
 kind. Its last line is the verdict, and only `SIGNOFF PASS` is signed off.
@@ -169,8 +182,8 @@ core.
 
 The macro is built at transistor level, and its amplifier core is drawn
 and signed off extracted. `signoff/pending` lists what is not built yet:
-the Python model, the sequencer's own testbench, reset test and OpenROAD
-flow, the planted model and logic faults, and the datasheet.
+the sequencer's own testbench, reset test and OpenROAD flow, the planted
+logic fault, and the datasheet.
 
 ## 6. Files
 
@@ -184,4 +197,5 @@ flow, the planted model and logic faults, and the datasheet.
 | `scripts/` | measurement scripts, the device-probe runner, the records and the layout picture |
 | `signoff/` | sign-off configuration, locked limits and open items |
 | `tests/` | unit tests, their cases and the planted faults |
-| `doc/` | design notes, design review, the corner-crossing runs, the mismatch records and the core picture |
+| `model/` | behavioural model: equations, fits, sign-off bench, time-domain model and blocker sweeps |
+| `doc/` | design notes, design review, the corner-crossing runs, the mismatch and blocker records, the core picture and the blocker plot |
