@@ -296,3 +296,15 @@ The testbench first counted output events at its comparison points, every
 counted on the output edges, and the end of ``startup`` is judged 0.1 ns
 after its fall, because a clear drops ``bias_en`` and ``startup``
 together.
+
+23. Slow DC sweeps of the class-AB stage under sign-off's settings
+=================================================================
+
+Sign-off runs ngspice with ``ngbehavior=hsa``. Under it, a two-dimensional
+DC sweep of the class-AB stage for the model needed gmin stepping at
+nearly every point and took 4 to 8 minutes a corner. The model's block
+bench takes the same curves from a slow transient ramp instead (1.2 V in
+480 us, about 16 nA through Cc), which takes about 10 s. The same
+settings also move the operating point slightly (0.6055 V against
+0.6060 V at the output), so a deck that the model runs by hand sets
+``SPICE_USERINIT_DIR`` to the folder of sign-off's own ``.spiceinit``.
