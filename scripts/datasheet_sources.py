@@ -66,14 +66,14 @@ def source(bench, schematic_run=False):
     return BENCHES[bench][0]
 
 
-def observed(run):
+def observed(run, deck_name="run.sp"):
     """Source that a run folder's deck and cells show."""
     run = Path(run)
     try:
         cells = (run / "cells.spice").read_text()
-        deck = (run / "run.sp").read_text()
+        deck = (run / deck_name).read_text()
     except OSError as error:
-        raise SourceError(f"{run}: cannot read its deck or cells ({error.strerror})")
+        raise SourceError(f"{run}: cannot read {deck_name} or cells.spice ({error.strerror})")
     extracted_core = re.search(r"^\* tia_core, extracted by Magic$", cells, re.M)
 
     # a deck that brings the core's leaf cells itself runs them, whatever sign-off supplies
@@ -92,7 +92,8 @@ def check(bench, run, schematic_run=False):
             raise SourceError(f"{run}: no {WITHOUT_NETLIST[expected]}, so it is no {expected} run")
         return expected
     if BENCHES[bench][0] == MODEL:
-        seen = observed(run)
+        # the model's deck of the closed-loop TIA on transistors
+        seen = observed(run, "sim_ac.sp")
         return f"{MODEL}, against the {seen}"
     seen = observed(run)
     if seen != expected:

@@ -52,7 +52,9 @@ class Row:
         self.stretch = entry.get("stretch", False)
         self.samples = entry.get("samples", 0)
         self.statistic = entry.get("statistic")
-        self.corners = entry.get("corners", corners)
+        # a row of mismatch samples with no corners of its own runs at the typical corner
+        default = [TYPICAL] if self.samples else corners
+        self.corners = entry.get("corners", default)
         self.origin = origin
         unknown = [corner for corner in self.corners if corner not in corners]
         if unknown:

@@ -259,6 +259,10 @@ def test_deck_with_its_own_leaf_cells_is_schematic(tmp_path):
 def test_model_names_the_netlist_it_was_fitted_to(tmp_path):
     extracted = run_folder(tmp_path / "ext", "extracted", "core")
     schematic = run_folder(tmp_path / "sch", "schematic", "core")
+    with pytest.raises(sources.SourceError, match="sim_ac.sp"):
+        sources.check("model", extracted)
+    for folder in (extracted, schematic):
+        (folder / "run.sp").rename(folder / "sim_ac.sp")
     assert sources.check("model", extracted) == "model, against the extracted layout"
     assert sources.check("model", schematic, schematic_run=True) == "model, against the schematic"
 
@@ -546,3 +550,15 @@ def test_plot_step_fails_before_drawing(tmp_path, damage):
     with pytest.raises(FAILURES):
         plots.plot(str(root), str(out))
     assert not out.exists() or not list(out.iterdir())
+
+
+def test_sample_row_without_corners_is_held_at_tt():
+    corners = ["tt", "ss_cold", "ff_hot"]
+    plain = tables.Row({"name": "gain", "figure": "ac.gain_db", "min": 1}, corners, "limits")
+    sampled = tables.Row({"name": "offset", "figure": "offset.vod_mv", "max": 10,
+                          "samples": 30, "statistic": "3sigma"}, corners, "limits")
+    named = tables.Row({"name": "iq", "figure": "offset.iq_ua", "min": 6, "samples": 30,
+                        "corners": ["ss_cold", "ff_hot"]}, corners, "limits")
+    assert plain.corners == corners
+    assert sampled.corners == ["tt"]
+    assert named.corners == ["ss_cold", "ff_hot"]

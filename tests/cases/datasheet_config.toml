@@ -34,4 +34,6 @@ figure  = "offset.iq_min_ua"
 min     = 6
 unit    = "uA"
 samples = 2
+corners = ["tt", "ss_cold", "ff_hot"]
+reason  = "Held at every corner in this case."
 about   = "smallest output-device Iq"

@@ -45,6 +45,8 @@ unit      = "mV"
 samples   = 2
 statistic = "3sigma"
 stretch   = true
+corners   = ["tt", "ss_cold", "ff_hot"]
+reason    = "Held at every corner in this case."
 about     = "output offset"
 
 [[spec]]
