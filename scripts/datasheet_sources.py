@@ -102,8 +102,10 @@ def check(bench, run, schematic_run=False):
     return expected
 
 
-def commit():
-    """Short commit of the work tree, marked when the tree has local changes."""
+def commit(ignore=()):
+    """Short commit of the work tree, marked when the tree has local changes.
+
+    Paths in ignore, such as the file being written, do not count as changes."""
     try:
         head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True,
                               text=True, check=True).stdout.strip()
@@ -113,4 +115,7 @@ def commit():
         raise SourceError(f"git cannot name the commit: {error}")
     if not head:
         raise SourceError("git printed no commit")
-    return head + (" with local changes" if status.strip() else "")
+    ignored = {str(Path(path)) for path in ignore}
+    changed = [line for line in status.splitlines()
+               if line.strip() and str(Path(line[3:].strip())) not in ignored]
+    return head + (" with local changes" if changed else "")

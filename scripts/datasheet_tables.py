@@ -379,7 +379,7 @@ def main():
         runs = [parse_run(text) for text in arguments.runs]
         corners, sections, missing, unbuilt = build(arguments.config, runs, arguments.partial,
                                                     notes)
-        commit = sources.commit()
+        commit = sources.commit(ignore=[arguments.out])
         write_rst(arguments.out, arguments.title, runs, commit, corners, sections, missing,
                   unbuilt)
     except (TableError, sources.SourceError) as error:
