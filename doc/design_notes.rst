@@ -78,7 +78,7 @@ gain above one, so the broken circuit has a right-half-plane pole. The closed
 circuit is stable because the CMFB path is about a hundred times stronger.
 The output breaks show a related phase lead of more than 180 degrees below
 1 MHz. Margins are therefore read as the angle between T and -1 at each 0 dB
-crossing, the gain margin only where |T| < 1, and stability itself is shown by
+crossing, the gain margin only where ``|T| < 1``, and stability itself is shown by
 the step transient of the same bench.
 
 7. Fixed sink short of its saturation margin
@@ -253,7 +253,7 @@ currents and takes the worst margin.
   no drop crosses a drop of another net.
 
 18. Ready time printed in seconds by the function bench
-======================================================
+=======================================================
 
 The ``function`` deck printed ``ready_us`` as the absolute time of the
 ready edge in seconds (9.25e-06) and found that edge at a fixed 0.9 V.
@@ -298,7 +298,7 @@ after its fall, because a clear drops ``bias_en`` and ``startup``
 together.
 
 23. Slow DC sweeps of the class-AB stage under sign-off's settings
-=================================================================
+==================================================================
 
 Sign-off runs ngspice with ``ngbehavior=hsa``. Under it, a two-dimensional
 DC sweep of the class-AB stage for the model needed gmin stepping at

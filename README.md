@@ -57,15 +57,22 @@ share the 1.62 to 1.98 V range.
 Each row is simulated at the three corners of the specification (tt 1.8 V
 27 C; ss 1.62 V -40 C, resistors and capacitors high; ff 1.98 V 85 C, low),
 twice. The extracted figures (ext) come from the sign-off run
-`signoff run signoff/tia.toml`, in which the amplifier core is the netlist
-that sign-off extracts from the drawn layout (capacitance only) and the bias
-block and feedback networks are their schematics. The schematic figures (sch)
-come from `signoff sim signoff/tia.toml BENCH ... --schematic` over every
-bench, in which the core is its xschem leaf cells, with junction areas and
-the drawn finger counts, wired by `spice/tia_core.spice`. Both runs are of
-the commit that last changed this table. Sign-off words every row of a
-configuration of kind models as met "on the schematic", the extracted core
-included.
+`signoff run signoff/tia.toml` of commit f0e9465, in which the amplifier
+core is the netlist that sign-off extracts from the drawn layout
+(capacitance only) and the bias block and feedback networks are their
+schematics. The schematic figures (sch) come from
+`signoff sim signoff/tia.toml BENCH ... --schematic`, in which the core is
+its xschem leaf cells, with junction areas and the drawn finger counts,
+wired by `spice/tia_core.spice`. The sch figures of the benches of the
+whole macro (wake-up, ready, bias at ready, macro transimpedance and
+power-down) were run at commit c5385fc, after the kit's standard cells
+were put between the sequencer and the bias block. The other sch figures
+were run at commit 44eef44; the circuits and benches behind them have not
+changed since. Sign-off words every row of a configuration of kind models
+as met "on the schematic", the extracted core included. The datasheet
+(`doc/datasheet.rst`) gives the same figures as minimum, typical and
+maximum, with the wake-up timing, power-down, mismatch, the model and the
+sequencer's logic.
 
 | Figure | Limit | tt sch | tt ext | ss sch | ss ext | ff sch | ff ext |
 |---|---|---|---|---|---|---|---|
@@ -76,12 +83,14 @@ included.
 | Output offset, 3 sigma of 30 samples (mV) | +/-10 (stretch) | -7.5 to 8.0 | -7.9 to 7.3 | -7.6 to 8.1 | -8.0 to 7.4 | -7.5 to 8.0 | -7.8 to 7.3 |
 | Active power (uW) | <= 250 at tt | 218.8 | 219.3 | | | | |
 | Power-down vdda current (nA) | <= 200 at ff | | | | | 0.51 | 0.58 |
+| Power-down vccd current (nA) | none | | | | | 0.72 | 0.72 |
 | Enable to output within 1 % (us) | <= 10 | 4.31 | 4.31 | 4.55 | 4.58 | 3.85 | 3.87 |
-| Ready after the settled output (us) | >= 0 | 6.95 | 6.94 | 6.70 | 6.67 | 7.41 | 7.38 |
+| Ready after the settled output (us) | >= 0 | 3.94 | 3.94 | 3.70 | 3.67 | 4.40 | 4.38 |
 | Bias branch at ready / design | >= 0.5 | 0.98 | 0.98 | 0.94 | 0.94 | 1.00 | 1.00 |
 | Macro transimpedance after wake-up (dBohm) | 95 to 100 | 98.01 | 98.01 | 98.76 | 98.76 | 97.03 | 97.03 |
 | Differential phase margin (deg) | >= 50 | 68.9 | 61.6 | 60.3 | 52.6 | 67.8 | 68.4 |
 | Common-mode phase margin (deg) | >= 50 | 72.5 | 66.4 | 65.9 | 59.1 | 75.0 | 71.2 |
+| Model bandwidth against the circuit (%) | <= 10 | | 0.019 | | 0.013 | | 0.023 |
 
 The offset rows at ss and ff are the project's stretch rows beside the
 specification's one at tt. The project's own rows, from the design review,
@@ -89,23 +98,37 @@ follow.
 
 | Figure | Limit | tt sch | tt ext | ss sch | ss ext | ff sch | ff ext |
 |---|---|---|---|---|---|---|---|
+| Enable to ready (us) | <= 10 | 8.25 | 8.25 | 8.25 | 8.25 | 8.25 | 8.25 |
 | Wake-up from outputs and inputs at vdda (us) | <= 10 | 4.17 | 4.18 | 4.34 | 4.38 | 3.74 | 3.76 |
 | Wake-up after an aborted one (us) | <= 10 | 4.31 | 4.31 | 4.54 | 4.58 | 3.85 | 3.87 |
-| Wake-up over 30 mismatch samples (us) | <= 10 | | | 4.52 to 4.60 | 4.56 to 4.65 | | |
+| Wake-up over 30 mismatch samples (us) | <= 10 | | | 4.49 to 4.60 | 4.57 to 4.66 | | |
 | Smallest V_DS - V_DSAT, core and bias (mV) | >= 50 | 78.8 | 77.9 | 59.3 | 59.8 | 65.4 | 63.9 |
 | Differential gain margin (dB) | >= 10 | 18.8 | 16.6 | 14.4 | 12.9 | 18.0 | 17.2 |
 | Common-mode gain margin (dB) | >= 10 | 19.3 | 17.2 | 15.2 | 13.9 | 22.5 | 20.1 |
 | Ringing after input and output-wire steps (% of step) | <= 1 | 0.031 | 0.032 | 0.139 | 0.135 | 0.056 | 0.056 |
-| Output-device Iq over 30 samples (uA) | 6 to 24 | 13.7 to 20.6 | 13.1 to 19.2 | 12.2 to 20.9 | 10.7 to 17.8 | 14.9 to 20.7 | 15.1 to 20.9 |
+| Output-device Iq over 30 samples (uA) | 6 to 24 | 13.7 to 20.6 | 13.1 to 19.2 | 12.2 to 20.9 | 10.7 to 17.8 | 14.9 to 20.7 | 15.0 to 20.9 |
 | Open-loop HD3 of one output stage at 33 uA peak (dB) | <= -32 | -38.5 | | -46.2 | | -33.5 | |
 | Common-mode phase margin, cmfb break (deg) | >= 50 | 68.1 | | 73.1 | | 63.0 | |
 | Common-mode gain margin, cmfb break (dB) | >= 10 | 17.2 | | 20.6 | | 14.3 | |
 | Feedback-network noise over 4kT/R | 0.95 to 1.05 | 1.00 | | | | | |
 
+The sequencer is judged once, by its own benches in the same sign-off run
+of commit f0e9465. The testbench and the reset test run the RTL in Icarus,
+and the flow times the routed layout at the slow and fast Liberty corners
+of sky130_fd_sc_hd with a 5 % derate.
+
+| Figure | Limit | Value | Source |
+|---|---|---|---|
+| Testbench failures | 0 | 0 | RTL |
+| Unknown outputs in reset | 0 | 0 | RTL |
+| Worst setup slack (ns) | >= 0 | 395.9 | routed layout |
+| Worst hold slack (ns) | >= 0 | 0.152 | routed layout |
+| Routing, DRC and antenna violations | 0 | 0 | routed layout |
+
 The drawn core is signed off on its own by `signoff run signoff/core.toml`:
 zero DRC errors in Magic's rules and the kit's KLayout deck, an LVS match
 (80 devices and 18 ports), and the TIA's -3 dB bandwidth with the extracted
-core of 446 kHz at tt, 351 kHz at ss and 599 kHz at ff (`core_bandwidth`,
+core of 446 kHz at tt, 351 kHz at ss and 598 kHz at ff (`core_bandwidth`,
 at least 250 kHz). The core measures 330.4 x 163.9 um, 54,151 um^2, as
 sign-off's LVS reports it.
 
@@ -141,16 +164,19 @@ Two commands do everything on a fresh machine of this kind, set-up included:
 | Command | What it does |
 |---|---|
 | `make characterise` | installs the packages, netlists the leaf cells, joins the core's schematic, draws the core with Magic, builds the sequencer for d_cosim, then runs `signoff run signoff/core.toml` and `signoff run signoff/tia.toml` |
-| `make test` | the same build, the unit tests of the measurement scripts, the device probes, the model ranges, the behavioural model and the sequencer (`pytest`), then both sign-off runs |
+| `make test` | the same build, the unit tests of the measurement scripts, the device probes, the model ranges, the behavioural model, the sequencer's d_cosim timing, testbench runner and flow report, and the datasheet generators (`pytest`), then both sign-off runs |
 
 CI runs `.ci/run`, which calls `make test` and prints `signoff/pending`.
-Three targets run outside CI and write their results into the docs:
+Five targets run outside CI and write their results into the docs:
 `make mismatch-records` (offset and Iq with a second seed and with 100
-samples), `make layout-picture` (the picture of the drawn core) and
+samples), `make layout-picture` (the picture of the drawn core),
 `make blocker-sweeps` (out-of-band blockers, intermodulation and linearity
 on the behavioural model fitted at tt, with one blocker case on
 transistors, written to the gainwake-tia blocker records in about
-three minutes).
+three minutes), `make datasheet-plots` (the datasheet's plots in
+`doc/figures/`, from bench runs of the extracted core, and their list) and
+`make datasheet-tables` (the datasheet's tables over the corners in
+`doc/datasheet_tables.rst`, from the folder of the last whole sign-off run).
 
 The behavioural model in `model/` is the differential half circuit of the
 amplifier, with the two stages, Cc and Rz, the feedback networks and the
@@ -167,8 +193,11 @@ kind. Its last line is the verdict, and only `SIGNOFF PASS` is signed off.
 `signoff/pending`. The other tools are ngspice 45 with XSPICE and its Icarus
 co-simulation library, xschem, Magic with the kit's device generators,
 netgen and KLayout (for sign-off's DRC and LVS, and KLayout's Python module
-under `$PYTHON_EXE` for the picture), Icarus Verilog, the sky130A PDK under
-`$PDK_ROOT`, make, patch, and Python 3 with NumPy and pytest.
+under `$PYTHON_EXE` for the picture), Icarus Verilog, OpenROAD and Yosys
+with OpenROAD-flow-scripts under `$FLOW_HOME` (default `/opt/orfs/flow`)
+for the sequencer's flow, the sky130A PDK under `$PDK_ROOT` with
+sky130_fd_sc_hd, make, patch, and Python 3 with NumPy, pytest and
+matplotlib.
 
 Sign-off renumbers the devices of an extracted netlist, so the benches that
 read device currents or saturation margins run through `scripts/probes.py`,
@@ -181,21 +210,23 @@ core.
 ## 5. Open items
 
 The macro is built at transistor level, and its amplifier core is drawn
-and signed off extracted. `signoff/pending` lists what is not built yet:
-the sequencer's own testbench, reset test and OpenROAD flow, the planted
-logic fault, and the datasheet.
+and signed off extracted. Every row of the specification and every project
+row is met at every corner, and `signoff/pending` holds no row. The bias
+block and the feedback networks are not drawn in this release.
 
 ## 6. Files
 
 | Path | Contents |
 |---|---|
 | `xschem/` | leaf cells: tia_bias, tia_fc, tia_classab, tia_cmfb, tia_fbnet |
-| `spice/` | tia_core, tia and tia_macro, hand-written |
+| `spice/` | tia_core, tia, tia_seq (the d_cosim model and its bridges) and tia_macro, hand-written |
 | `layout/` | Magic scripts of the core: tia_fc, tia_classab, tia_cmfb and tia_core, which places and wires them |
 | `rtl/tia_seq.sv` | wake-up sequencer |
+| `verif/` | the sequencer's self-checking testbench, its reference model and the reset test |
+| `flow/` | OpenROAD-flow-scripts settings, constraints and report script of the sequencer |
 | `benches/` | ngspice testbenches and their shared fixture |
-| `scripts/` | measurement scripts, the device-probe runner, the records and the layout picture |
+| `scripts/` | measurement scripts, the device-probe runner, the sequencer's runner and flow script, the records, the datasheet generators and the layout picture |
 | `signoff/` | sign-off configuration, locked limits and open items |
 | `tests/` | unit tests, their cases and the planted faults |
 | `model/` | behavioural model: equations, fits, sign-off bench, time-domain model and blocker sweeps |
-| `doc/` | design notes, design review, the corner-crossing runs, the mismatch and blocker records, the core picture and the blocker plot |
+| `doc/` | the datasheet and its generated tables and plots, design notes, design review, the corner-crossing runs, the mismatch and blocker records, the core picture and the blocker plot |
