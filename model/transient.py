@@ -16,7 +16,11 @@ are integrated by BDF2 with a Newton solve each step.
 
 import numpy as np
 
-I, A, Z, O = range(4)
+from . import tia
+
+# nodes of the small-signal model that the half circuit keeps, in this order
+KEPT = [tia.I, tia.A, tia.Z, tia.O]
+I, A, Z, O = range(len(KEPT))
 CLAMP_S = 1e-3
 
 
@@ -25,25 +29,15 @@ class ConvergenceError(ArithmeticError):
 
 
 def matrices(p):
-    """Linear conductance and capacitance of the large-signal half circuit."""
-    g = np.zeros((4, 4))
-    c = np.zeros((4, 4))
-    c[I, I] += p.cmix_f + p.cin_f + p.cshunt_f
-    for matrix, value in ((g, 1 / p.rf_ohm), (c, p.cf_f)):
-        matrix[I, I] += value
-        matrix[O, O] += value
-        matrix[I, O] += value
-        matrix[O, I] += value
-    g[A, A] += p.g1_s
-    c[A, A] += p.c1_f + p.cc_f
-    c[Z, Z] += p.cc_f
-    c[A, Z] -= p.cc_f
-    c[Z, A] -= p.cc_f
-    g[Z, Z] += 1 / p.rz_ohm
-    g[O, O] += 1 / p.rz_ohm + 2 / p.rload_ohm
-    g[Z, O] -= 1 / p.rz_ohm
-    g[O, Z] -= 1 / p.rz_ohm
-    c[O, O] += p.c2_f + p.cload_f + p.cshunt_f
+    """Linear conductance and capacitance of the large-signal half circuit.
+
+    They are the small-signal model's on the nodes i, a, z and o, less the
+    class-AB output conductance, which the stage's measured curve carries.
+    """
+    g, c = tia.matrices(p)
+    nodes = np.ix_(KEPT, KEPT)
+    g, c = g[nodes], c[nodes]
+    g[O, O] -= p.g2_s
     return g, c
 
 
