@@ -35,6 +35,9 @@ OUTPUT_GROUPS = {"class-AB stages": [f"xcore.{side}.{device}" for side in ("xabp
 THD_FREQ = 50e3
 NOISE_FREQ = 100e3
 
+# above the feedback pole the transimpedance follows the amplifier's own gain
+HIGH_FREQ = 2e6
+
 
 def environment():
     try:
@@ -105,6 +108,7 @@ def model_figures(parameters, tables):
     harmonics, thd = tia.distortion(parameters, output_polynomial, first_polynomial, THD_FREQ)
     return {
         "model_tz_10k_dbohm": 20 * math.log10(tz),
+        "model_tz_2m_dbohm": 20 * math.log10(abs(tia.transimpedance(parameters, HIGH_FREQ)[0])),
         "model_bw_hz": tia.bandwidth(parameters),
         "model_closed_pole1_hz": abs(roots[0]),
         "model_closed_pole2_hz": abs(roots[1]),
@@ -129,9 +133,26 @@ def parameter_figures(p):
 # Transistor-level TIA
 # ------------------------------------------------------------------
 
+def level_at(path, column, freq):
+    """A level in dB from an AC wrdata file, interpolated on log frequency."""
+    sweep, level = fit.read_columns(path, [column])
+    sweep, level = np.real(sweep), np.real(level)
+    if np.any(np.diff(sweep) <= 0):
+        raise fit.FitError(f"{path}: frequency does not rise")
+    if not sweep[0] <= freq <= sweep[-1]:
+        raise fit.FitError(f"{path}: {freq:g} Hz lies outside the sweep")
+    return float(np.interp(math.log(freq), np.log(sweep), level))
+
+
+def error_pct(model_db, sim_db):
+    """Magnitude error of the model against the transistors, in percent."""
+    return 100 * abs(10 ** ((model_db - sim_db) / 20) - 1)
+
+
 def transistor_figures(folder, header, netlist):
     run = lambda deck, name, needed: sim.run(deck, name, folder, header, netlist, needed)
     ac = run("benches/ac.sp", "sim_ac", ["tz_10k_dbohm", "bw_hz"])
+    tz_high = level_at(folder / "ac.dat", "tzdb", HIGH_FREQ)
     noise = run("benches/noise.sp", "sim_noise", ["in_100k_pa"])
     run("benches/thd.sp", "sim_thd", ["drive_ua"])
     result = subprocess.run([sys.executable, str(sim.ROOT / "scripts" / "thd.py"), "thd.dat", "vod",
@@ -146,7 +167,8 @@ def transistor_figures(folder, header, netlist):
         thd_db = float(thd["thd_db"])
     except (KeyError, ValueError):
         raise sim.SimulationError("thd.py printed no thd_db")
-    return {"sim_tz_10k_dbohm": ac["tz_10k_dbohm"], "sim_bw_hz": ac["bw_hz"],
+    return {"sim_tz_10k_dbohm": ac["tz_10k_dbohm"], "sim_tz_2m_dbohm": tz_high,
+            "sim_bw_hz": ac["bw_hz"],
             "sim_in_100k_pa": noise["in_100k_pa"], "sim_thd_db": thd_db}
 
 
@@ -192,6 +214,7 @@ def main():
         sys.exit(f"model: {error}")
     figures["bw_error_pct"] = 100 * abs(figures["model_bw_hz"] - figures["sim_bw_hz"]) \
         / figures["sim_bw_hz"]
+    figures["tz_2m_error_pct"] = error_pct(figures["model_tz_2m_dbohm"], figures["sim_tz_2m_dbohm"])
     bad = [name for name, value in figures.items() if not math.isfinite(value)]
     if bad:
         sys.exit(f"model: figures are not finite: {' '.join(bad)}")

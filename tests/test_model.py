@@ -85,6 +85,21 @@ def test_bandwidth_of_the_ideal_amplifier(changes):
     assert tia.bandwidth(p) == pytest.approx(low, rel=1e-3)
 
 
+@pytest.mark.parametrize("name, scale", [("gm1_s", 0.5), ("gm2_s", 0.5)])
+def test_halved_transconductance_moves_the_2mhz_transimpedance(name, scale):
+    # the figure that the model row at 2 MHz compares must see a factor of 2
+    base = 20 * math.log10(abs(tia.transimpedance(typical(), bench.HIGH_FREQ)[0]))
+    changed = typical(**{name: getattr(typical(), name) * scale})
+    level = 20 * math.log10(abs(tia.transimpedance(changed, bench.HIGH_FREQ)[0]))
+    assert bench.error_pct(level, base) > 10
+
+
+def test_error_pct_is_relative_to_the_transistors():
+    assert bench.error_pct(20 * math.log10(1.1), 0.0) == pytest.approx(10.0)
+    assert bench.error_pct(0.0, 20 * math.log10(1.1)) == pytest.approx(100 / 11)
+    assert bench.error_pct(40.0, 40.0) == 0.0
+
+
 def test_bandwidth_follows_the_feedback_capacitor():
     # twice Cf lowers the dominant pole by nearly two, the fault's effect
     base = tia.bandwidth(typical())
@@ -465,3 +480,37 @@ def test_run_reads_its_figures(tmp_path):
     path, folder, header, netlist = deck(tmp_path, ["let x = i(v1)", "echo \"op_ap = $&x\""])
     assert sim.run(path, "bench", folder, header, netlist, ["op_ap"])["op_ap"] == \
         pytest.approx(-1e-3)
+
+
+# ------------------------------------------------------------------
+# AC levels of the transistor run
+# ------------------------------------------------------------------
+
+def ac_file(path, freq, level):
+    lines = [" frequency tzdb"] + [f" {f:.12e} {v:.12e}" for f, v in zip(freq, level)]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def test_level_at_interpolates_on_log_frequency(tmp_path):
+    freq = np.logspace(3, 8, 251)
+    ac_file(tmp_path / "ac.dat", freq, 100 - 20 * np.log10(freq / 1e3))
+    assert bench.level_at(tmp_path / "ac.dat", "tzdb", 2e6) == \
+        pytest.approx(100 - 20 * math.log10(2e3), abs=1e-9)
+
+
+@pytest.mark.parametrize("freq", [500.0, 2e8])
+def test_level_outside_the_sweep_fails(tmp_path, freq):
+    ac_file(tmp_path / "ac.dat", np.logspace(3, 8, 11), np.zeros(11))
+    with pytest.raises(fit.FitError, match="outside the sweep"):
+        bench.level_at(tmp_path / "ac.dat", "tzdb", freq)
+
+
+def test_level_of_a_falling_sweep_fails(tmp_path):
+    ac_file(tmp_path / "ac.dat", np.logspace(8, 3, 11), np.zeros(11))
+    with pytest.raises(fit.FitError, match="does not rise"):
+        bench.level_at(tmp_path / "ac.dat", "tzdb", 2e6)
+
+
+def test_level_of_a_missing_file_fails(tmp_path):
+    with pytest.raises(fit.FitError, match="cannot read"):
+        bench.level_at(tmp_path / "ac.dat", "tzdb", 2e6)
