@@ -308,3 +308,38 @@ bench takes the same curves from a slow transient ramp instead (1.2 V in
 settings also move the operating point slightly (0.6055 V against
 0.6060 V at the output), so a deck that the model runs by hand sets
 ``SPICE_USERINIT_DIR`` to the folder of sign-off's own ``.spiceinit``.
+
+24. A model row that could not see the amplifier
+================================================
+
+The model's bandwidth row compared a figure that the feedback network and
+the mixer capacitance set almost alone, so a model with half the
+first-stage transconductance still passed it (design review, DR18). The
+model bench now also compares the closed-loop transimpedance at 2 MHz, five
+times above the feedback pole, where the loop gain of the amplifier sets
+it. The fitted model of ``signoff sim signoff/tia.toml model --corner tt``
+(commit a151b9f, schematic cells) gives 82.10 dBohm there against 82.10
+dBohm on transistors, an error of 0.02 %. Its own elements, changed one at
+a time and evaluated with ``model.tia.transimpedance`` on that fit, move
+the figure as below, so halving gm1 or gm2 fails the 10 % row
+``model_tz_2m``. The test ``test_halved_transconductance_moves_the_2mhz_transimpedance``
+keeps the same check on the typical elements.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change to the fitted model at tt
+     - Error at 2 MHz (%)
+   * - gm1 halved
+     - -38.5
+   * - gm2 halved
+     - +15.9
+   * - gm1 doubled
+     - +27.6
+   * - Cc doubled
+     - -36.3
+   * - gm2 doubled
+     - -7.6
+
+Doubling gm2 alone stays inside the row, because the class-AB stage's pole
+at gm2 over its load lies well above 2 MHz.
