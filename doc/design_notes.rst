@@ -317,10 +317,11 @@ the mixer capacitance set almost alone, so a model with half the
 first-stage transconductance still passed it (design review, DR18). The
 model bench now also compares the closed-loop transimpedance at 2 MHz, five
 times above the feedback pole, where the loop gain of the amplifier sets
-it. The fitted model of ``signoff sim signoff/tia.toml model --corner tt``
-(commit a151b9f, schematic cells) gives 82.10 dBohm there against 82.10
-dBohm on transistors, an error of 0.02 %. Its own elements, changed one at
-a time and evaluated with ``model.tia.transimpedance`` on that fit, move
+it. The model fitted by ``signoff sim signoff/tia.toml model --corner tt``
+at commit a2b6a46 (extracted core) gives 82.10 dBohm there, and the
+transistors' curve in the same run gives 82.10 dBohm, an error of 0.02 %.
+Its own elements, changed one at a time in that run's ``model_fit.json`` and
+evaluated with ``model.tia.transimpedance`` against the same curve, move
 the figure as below, so halving gm1 or gm2 fails the 10 % row
 ``model_tz_2m``. The test ``test_halved_transconductance_moves_the_2mhz_transimpedance``
 keeps the same check on the typical elements.
