@@ -32,15 +32,21 @@ STAMP   = "made_by.txt"
 SAMPLES = 30
 CORNERS = ["tt", "ss_cold", "ff_hot"]
 
-# folder: (bench, corner, mismatch samples)
+# low-gain mode, as the rows' at = {gain_lo = 1}
+LOW_GAIN = ("gain_lo", 1.0)
+
+# folder: (bench, corner, mismatch samples, parameter set by --at or None)
 RUNS = {
-    "ac_tt":      ("ac", "tt", 0),
-    "ac_ss_cold": ("ac", "ss_cold", 0),
-    "ac_ff_hot":  ("ac", "ff_hot", 0),
-    "noise_tt":   ("noise", "tt", 0),
-    "thd_tt":     ("thd", "tt", 0),
-    "wake_tt":    ("wake", "tt", 0),
-    "offset_tt":  ("offset", "tt", SAMPLES),
+    "ac_tt":         ("ac", "tt", 0, None),
+    "ac_ss_cold":    ("ac", "ss_cold", 0, None),
+    "ac_ff_hot":     ("ac", "ff_hot", 0, None),
+    "ac_lo_tt":      ("ac", "tt", 0, LOW_GAIN),
+    "ac_lo_ss_cold": ("ac", "ss_cold", 0, LOW_GAIN),
+    "ac_lo_ff_hot":  ("ac", "ff_hot", 0, LOW_GAIN),
+    "noise_tt":      ("noise", "tt", 0, None),
+    "thd_tt":        ("thd", "tt", 0, None),
+    "wake_tt":       ("wake", "tt", 0, None),
+    "offset_tt":     ("offset", "tt", SAMPLES, None),
 }
 
 # as the thd and wake benches' commands in the configuration
@@ -57,12 +63,20 @@ class PlotError(Exception):
 
 
 def command(folder, runs_root):
-    bench, corner, samples = RUNS[folder]
+    bench, corner, samples, at = RUNS[folder]
     words = ["signoff", "sim", CONFIG, bench, "--corner", corner, "-j", "2",
              "--out", str(Path(runs_root) / folder)]
     if samples:
         words[6:6] = ["--samples", str(samples)]
+    if at:
+        words[6:6] = ["--at", f"{at[0]}={at[1]:g}"]
     return " ".join(words)
+
+
+def run_name(folder):
+    """Sign-off's folder of one run: the corner, then any parameter and its value."""
+    _, corner, _, at = RUNS[folder]
+    return f"{corner}_{at[0]}_{float(at[1])}" if at else corner
 
 
 # ------------------------------------------------------------------
@@ -71,7 +85,7 @@ def command(folder, runs_root):
 
 def run_folders(runs_root, folder, commit):
     """The bench's run folders in an output folder, checked for command, commit and source."""
-    bench, corner, samples = RUNS[folder]
+    bench, corner, samples, _ = RUNS[folder]
     root = Path(runs_root) / folder
     try:
         stamp = (root / STAMP).read_text().splitlines()
@@ -91,7 +105,7 @@ def run_folders(runs_root, folder, commit):
             raise PlotError(f"{spec} does not hold exactly samples 1 to {samples}")
         paths = [spec / f"{corner}_sample_{k}" for k in range(1, samples + 1)]
     else:
-        paths = [spec / corner]
+        paths = [spec / run_name(folder)]
         if not paths[0].is_dir():
             raise PlotError(f"{paths[0]} is missing")
     for path in paths:
@@ -199,20 +213,23 @@ def figure(rows=1, **options):
 
 def plot_transimpedance(data, limits, label):
     fig, axes = figure()
-    for corner in CORNERS:
-        frequency, tzdb, figures = data[corner]
-        axes.semilogx(frequency, tzdb, label=f"{corner}: {figures['tz_10k_dbohm']:.2f} dBohm, "
-                      f"-3 dB at {figures['bw_hz'] / 1e3:.0f} kHz")
-    low, high = limits["transimpedance"]
-    axes.axhspan(low, high, color="tab:green", alpha=0.08, label=f"{low:g} to {high:g} dBohm")
+    for mode, style, row in (("default", "-", "transimpedance"), ("low gain", "--",
+                                                                   "transimpedance_lo")):
+        for color, corner in zip(("tab:blue", "tab:orange", "tab:red"), CORNERS):
+            frequency, tzdb, figures = data[mode][corner]
+            axes.semilogx(frequency, tzdb, style, color=color,
+                          label=f"{mode}, {corner}: {figures['tz_10k_dbohm']:.2f} dBohm, "
+                                f"-3 dB at {figures['bw_hz'] / 1e3:.0f} kHz")
+        low, high = limits[row]
+        axes.axhspan(low, high, color="tab:green", alpha=0.08)
     axes.axvline(limits["bandwidth"][0], color="grey", linestyle="--",
                  label=f"{limits['bandwidth'][0] / 1e3:g} kHz")
-    axes.set_ylim(60, 105)
+    axes.set_ylim(50, 105)
     axes.set_xlabel("Frequency (Hz)")
     axes.set_ylabel("Transimpedance (dBohm)")
     axes.set_title(f"Differential transimpedance, {label}", fontsize=9)
     axes.grid(True, which="both", alpha=0.3)
-    axes.legend(loc="lower left", fontsize=7)
+    axes.legend(loc="lower left", fontsize=5.5)
     return fig
 
 
@@ -329,11 +346,12 @@ def plot_iq(data, limits, label):
 def read_all(runs_root, commit):
     folders = {name: run_folders(runs_root, name, commit) for name in RUNS}
 
-    transimpedance = {}
-    for corner in CORNERS:
-        (path,) = folders[f"ac_{corner}"]
-        figures = read_figures(path / "command.log", ["tz_10k_dbohm", "bw_hz"])
-        transimpedance[corner] = (*read_ac(path / "ac.dat"), figures)
+    transimpedance = {"default": {}, "low gain": {}}
+    for mode, prefix in (("default", "ac"), ("low gain", "ac_lo")):
+        for corner in CORNERS:
+            (path,) = folders[f"{prefix}_{corner}"]
+            figures = read_figures(path / "command.log", ["tz_10k_dbohm", "bw_hz"])
+            transimpedance[mode][corner] = (*read_ac(path / "ac.dat"), figures)
 
     (path,) = folders["noise_tt"]
     noise = (*read_noise(path / "noise.raw"),
@@ -357,7 +375,8 @@ def read_all(runs_root, commit):
 
     # png: (run folders, drawing, data)
     made = {
-        "transimpedance.png": (["ac_tt", "ac_ss_cold", "ac_ff_hot"], plot_transimpedance,
+        "transimpedance.png": (["ac_tt", "ac_ss_cold", "ac_ff_hot", "ac_lo_tt",
+                                "ac_lo_ss_cold", "ac_lo_ff_hot"], plot_transimpedance,
                                transimpedance),
         "input_noise.png":    (["noise_tt"], plot_noise, noise),
         "thd_spectrum.png":   (["thd_tt"], plot_thd, distortion),
@@ -373,10 +392,12 @@ def label(folders):
     found = {sources.source(RUNS[folder][0]) for folder in folders}
     if len(found) != 1:
         raise PlotError(f"runs {folders} mix the sources {sorted(found)}")
-    corners = [RUNS[folder][1] for folder in folders]
+    corners = list(dict.fromkeys(RUNS[folder][1] for folder in folders))
+    modes = {RUNS[folder][3] for folder in folders}
     if len(corners) > 1:
         corners[-2:] = [f"{corners[-2]} and {corners[-1]}"]
-    return f"{found.pop()}, {', '.join(corners)}"
+    both = ", both gain modes" if len(modes) > 1 else ""
+    return f"{found.pop()}, {', '.join(corners)}{both}"
 
 
 def limits_of(config):
