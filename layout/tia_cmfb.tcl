@@ -17,7 +17,7 @@ set row(averaging)    23.91
 set row(bypass)       45.5
 
 set mos  {nf 1 guard 1 topc 1 botc 0}
-set mirror_w 2.6    ;# sink mirror diodes XM3/XM4
+set mirror_w 3.0    ;# sink mirror diodes XM3/XM4
 set pair {l 1 guard 1 topc 1 botc 0 viagb 100 viagt 100}
 
 # The pair is drawn A B A: M1 as two outer units, M2 as one inner unit.
@@ -39,7 +39,7 @@ set devices [list \
   xm2   sky130_fd_pr__pfet_01v8_lvt       0.0   $row(pair)          0  [concat {w 5 nf 4} $pair] \
   xm1b  sky130_fd_pr__pfet_01v8_lvt       7.0   $row(pair)          0  [concat {w 5 nf 2} $pair] \
   xrd   sky130_fd_pr__res_high_po_0p35    0.0   $row(degeneration)  0  {w 0.35 l 14 nx 2 guard 1 viagb 100} \
-  xmt   sky130_fd_pr__pfet_01v8           0.0   $row(tail)          0  [concat {w 9.6 l 2 viagb 100} $mos] \
+  xmt   sky130_fd_pr__pfet_01v8           0.0   $row(tail)          0  [concat {w 4.8 l 2 viagb 100} $mos {nf 2}] \
 ]
 
 # Bottom channel, one met1 track per net at 0.7 um pitch
@@ -335,20 +335,21 @@ drop 4.2 $y_guard $bottom(vssa)
 set y_tail $row(tail)
 set y_end  [expr {$y_degeneration + 8.0}]
 rect metal1 -0.54 [expr {$y_end - 0.5}] 0.54 [expr {$y_end + 0.5}]
-m2h $y_end 0.415 1.145
-m2v 1.145 $y_end [expr {$y_tail - 2.0}]
-via v1 0.415 $y_end
-via v1 1.145 [expr {$y_tail - 2.0}]
+m2v 0.0 $y_end [expr {$y_tail - 1.0}]
+via v1 0.0 $y_end
+via v1 0.0 [expr {$y_tail - 1.0}]
 
-# Tail source and ring to vdda
-set y_guard [expr {$y_tail - 5.455}]
-m1v -1.145 $y_guard [expr {$y_tail - 4.9}]
-m1h $y_guard -4.2 -1.0
+# Tail sources, the outer strips, and ring to vdda
+set y_guard [expr {$y_tail - 3.055}]
+foreach x {-2.29 2.29} {
+    m1v $x $y_guard [expr {$y_tail - 2.4}]
+}
+m1h $y_guard -4.2 2.29
 drop -4.2 $y_guard $bottom(vdda)
 
 # Tail gate to vbcm
-set y_gate [expr {$y_tail + 4.94}]
-m1h $y_gate -3.4 -0.8
+set y_gate [expr {$y_tail + 2.54}]
+m1h $y_gate -3.4 1.9
 drop -3.4 $y_gate $bottom(vbcm)
 
 # ------------------------------------------------------------------

@@ -37,26 +37,26 @@ set inner {
 }
 set inner_width 0.5
 
-# row centres
-set y_mf    3.0
-set y_mc    7.3
-set y_mn   11.6
-set y_pair 20.5
-set y_p1   33.7
-set y_mt   44.3
-set y_mp   50.9
+# row centres; the sinks take two rows each
+set y_mf   {3.0 7.3}
+set y_mc   {11.6 15.9}
+set y_mn   20.2
+set y_pair 29.1
+set y_p1   42.3
+set y_mt   52.9
+set y_mp   60.2
 
 # tap rings on vssa, t and vdda: type  left  bottom  right  top
 set rings {
-    p  -19.2   0.6  19.2  14.0
-    n  -11.7  15.5  11.7  25.5
-    n  -11.3  27.5  11.3  53.1
+    p  -19.2   0.6  19.2  22.6
+    n  -11.7  24.1  11.7  34.1
+    n  -11.3  36.1  11.3  63.4
 }
 
 # n-wells: left  bottom  right  top
 set wells {
-    -12.0  15.2  12.0  25.8
-    -11.6  27.2  11.6  53.4
+    -12.0  23.8  12.0  34.4
+    -11.6  35.8  11.6  63.7
 }
 
 # ------------------------------------------------------------------
@@ -203,62 +203,76 @@ foreach {type x1 y1 x2 y2} $rings {
 # Fixed sinks MF1/MF2
 # ------------------------------------------------------------------
 
-# unit  x  drain  drain column (0 left, 1 right)
-set mf_units {
-    MF1a  -13.5  fp  1
-    MF2a   -4.5  fn  1
-    MF1b    4.5  fp  0
-    MF2b   13.5  fn  0
+# Common centroid over two rows, D A B D above D B A D, with the dummies
+# shorted to vssa.
+# unit  x  drain (vssa for a dummy)  drain column (0 left, 1 right)
+set mf_rows {
+    { MFD1 -13.5 vssa 1  MF1a -4.5 fp 1  MF2a 4.5 fn 0  MFD2 13.5 vssa 0 }
+    { MFD3 -13.5 vssa 1  MF2b -4.5 fn 1  MF1b 4.5 fp 0  MFD4 13.5 vssa 0 }
 }
-set y_vssa [expr {$y_mf + 0.6}]
-set y_fp   $y_mf
-set y_fn   [expr {$y_mf - 0.6}]
 
-foreach {name x drain side} $mf_units {
-    device $name nfet_01v8 $x $y_mf 2.5 8 1
-    set cols [columns_of $x 8 1]
-    mcon [lindex $cols $side] [set y_$drain]
-    mcon [lindex $cols [expr {1 - $side}]] $y_vssa
+foreach y_row $y_mf units $mf_rows {
+    set y_vssa [expr {$y_row + 0.6}]
+    set y_fp   $y_row
+    set y_fn   [expr {$y_row - 0.6}]
+    foreach {name x drain side} $units {
+        device $name nfet_01v8 $x $y_row 2.5 8 1
+        set cols [columns_of $x 8 1]
+        mcon [lindex $cols $side] [set y_$drain]
+        mcon [lindex $cols [expr {1 - $side}]] $y_vssa
+    }
+    bus $y_vssa -19.25 19.25
+    bus $y_fp   -16.25  4.75
+    bus $y_fn    -4.75 16.25
+    mcon -19.2 $y_vssa
+    mcon  19.2 $y_vssa
+    drop vssa $y_vssa
+    drop fp $y_fp
+    drop fn $y_fn
+
+    # inner gates to vbn, dummy gates to the ring
+    set y_vbn [gate_y $y_row 2.5 1 nfet]
+    gate_strip -8.6 8.6 $y_vbn
+    gate_drop vbn $y_vbn
+    gate_strip -19.2 -9.4 $y_vbn
+    gate_strip   9.4 19.2 $y_vbn
 }
-bus $y_vssa -19.25 19.25
-bus $y_fp   -16.25  0.45
-bus $y_fn    -0.45 16.25
-mcon -19.2 $y_vssa
-mcon  19.2 $y_vssa
-drop vssa $y_vssa
-drop fp $y_fp
-drop fn $y_fn
-set y_vbn [gate_y $y_mf 2.5 1 nfet]
-gate_strip -17.5 17.5 $y_vbn
-gate_drop vbn $y_vbn
 
 # ------------------------------------------------------------------
 # CMFB sinks MC1/MC2
 # ------------------------------------------------------------------
 
+# Placed like the fixed sinks, in two-finger units.
 # unit  x  source  drain
-set mc_units {
-    MC1a  -13.95  vssa  fp
-    MC2a   -4.65  vssa  fn
-    MC1b    4.65  vssa  fp
-    MC2b   13.95  vssa  fn
+set mc_rows {
+    { MCD1 -13.95 vssa vssa  MC1a -4.65 vssa fp  MC2a 4.65 vssa fn  MCD2 13.95 vssa vssa }
+    { MCD3 -13.95 vssa vssa  MC2b -4.65 vssa fn  MC1b 4.65 vssa fp  MCD4 13.95 vssa vssa }
 }
-set y_vssa [expr {$y_mc + 0.6}]
-set y_fp   $y_mc
-set y_fn   [expr {$y_mc - 0.6}]
 
-two_finger_units $mc_units nfet_01v8 $y_mc 3 4 [dict create vssa $y_vssa fp $y_fp fn $y_fn]
-bus $y_vssa -19.25 19.25
-bus $y_fp   -16.25  4.75
-bus $y_fn    -4.75 16.25
-mcon -19.2 $y_vssa
-mcon  19.2 $y_vssa
-drop vssa $y_vssa
-drop fp $y_fp
-drop fn $y_fn
-set y_cmfb [gate_y $y_mc 3 1 nfet]
-gate_strip -18.1 18.1 $y_cmfb
-gate_drop cmfb $y_cmfb
+foreach y_row $y_mc units $mc_rows {
+    set y_vssa [expr {$y_row + 0.6}]
+    set y_fp   $y_row
+    set y_fn   [expr {$y_row - 0.6}]
+    two_finger_units $units nfet_01v8 $y_row 3 4 [dict create vssa $y_vssa fp $y_fp fn $y_fn]
+    bus $y_vssa -19.25 19.25
+    bus $y_fp   -16.25  6.9
+    bus $y_fn    -6.9  16.25
+    mcon -19.2 $y_vssa
+    mcon  19.2 $y_vssa
+    drop vssa $y_vssa
+    drop fp $y_fp
+    drop fn $y_fn
+
+    # The cmfb column lies over a dummy, so the inner gates reach it in met1.
+    set y_cmfb [gate_y $y_row 3 1 nfet]
+    gate_strip -8.8 8.8 $y_cmfb
+    mcon -7.0 $y_cmfb
+    mcon  7.0 $y_cmfb
+    bus $y_cmfb -7.1 12.5
+    drop cmfb $y_cmfb
+    gate_strip -19.2 -9.8 $y_cmfb
+    gate_strip   9.8 19.2 $y_cmfb
+}
 
 # ------------------------------------------------------------------
 # nMOS cascodes MN1/MN2
@@ -415,23 +429,44 @@ drop vbp $y_vbp
 # pMOS loads MP1/MP2
 # ------------------------------------------------------------------
 
+# One-finger units, D A B B A D, with the dummies shorted to vdda
+# unit  x  drain (vdda for a dummy)  drain column (0 left, 1 right)
+set mp_units {
+    MPD1  -8.0  vdda  1
+    MP1a  -4.8  lp    1
+    MP2a  -1.6  ln    1
+    MP2b   1.6  ln    0
+    MP1b   4.8  lp    0
+    MPD2   8.0  vdda  0
+}
 set y_vdda [expr {$y_mp + 0.6}]
 set y_lp   $y_mp
 set y_ln   [expr {$y_mp - 0.6}]
 
-two_finger_units {MP1a -7.8 vdda lp  MP2a -2.6 vdda ln  MP1b 2.6 vdda lp  MP2b 7.8 vdda ln} \
-    pfet_01v8 $y_mp 2 2 [dict create vdda $y_vdda lp $y_lp ln $y_ln]
+foreach {name x drain side} $mp_units {
+    device $name pfet_01v8 $x $y_mp 4 2 1
+    set cols [columns_of $x 2 1]
+    mcon [lindex $cols $side] [set y_$drain]
+    mcon [lindex $cols [expr {1 - $side}]] $y_vdda
+}
 bus $y_vdda -11.35 11.35
-bus $y_lp    -8.75  2.7
-bus $y_ln    -2.7   8.75
+bus $y_lp    -8.75  3.8
+bus $y_ln    -0.6   8.75
 mcon -11.3 $y_vdda
 mcon  11.3 $y_vdda
 drop vdda $y_vdda
 drop lp   $y_lp
 drop ln   $y_ln
-set y_vbp [gate_y $y_mp 2 1 pfet]
-gate_strip -9.945 9.945 $y_vbp
-gate_drop vbp $y_vbp
+
+# inner gates to the vbp columns in met1, dummy gates to the ring
+set y_vbp [gate_y $y_mp 4 1 pfet]
+gate_strip -5.9 5.9 $y_vbp
+mcon -4.8 $y_vbp
+mcon  4.8 $y_vbp
+bus $y_vbp -7.5 7.5
+drop vbp $y_vbp
+gate_strip -11.3 -7.0 $y_vbp
+gate_strip   7.0 11.3 $y_vbp
 
 # ------------------------------------------------------------------
 # Columns and pins

@@ -21,11 +21,11 @@ T {boostb driver} 3140 460 0 0 0.2 0.2 {}
 T {LVT series switch, passes 5 uA with 0.83 V of V_GS at ss, -40 C} -20 845 0 0 0.2 0.2 {}
 T {5 uA at the FC sink density (4 uA in W 5, L 8)} -20 1045 0 0 0.2 0.2 {}
 T {power-down pull, only leakage flows} 380 1045 0 0 0.2 0.2 {}
-T {5 uA, same W and L as the FC loads} 780 845 0 0 0.2 0.2 {}
+T {5 uA, one 8 um finger like the FC tail's} 780 845 0 0 0.2 0.2 {}
 T {copy of M20, 5 uA} 780 1045 0 0 0.2 0.2 {}
 T {power-down pull} 1180 845 0 0 0.2 0.2 {}
-T {2.5 uA, W 3.4 instead of 4 offsets the narrow-width gain} 1580 845 0 0 0.2 0.2 {}
-T {twice the length of M20, 2.5 uA} 1580 1045 0 0 0.2 0.2 {}
+T {3 uA, one finger of the CMFB tail's 4.8 um, so the tail keeps its ratio} 1580 845 0 0 0.2 0.2 {}
+T {twice the length of M20 and W 7.5, 3 uA} 1580 1045 0 0 0.2 0.2 {}
 T {power-down pull} 1980 845 0 0 0.2 0.2 {}
 T {W 1.6 gives 1.46 uA from vbp} -20 1445 0 0 0.2 0.2 {}
 T {EA tail density (4 uA in W 4, L 4)} -20 1645 0 0 0.2 0.2 {}
@@ -509,7 +509,7 @@ C {devices/lab_pin.sym} 1220 830 0 1 {name=l95 lab=vbp}
 C {devices/lab_pin.sym} 1220 800 0 1 {name=l96 lab=vdda}
 C {sky130_fd_pr/pfet_01v8.sym} 1600 800 0 0 {name=M25
 L=2
-W=3.4
+W=4.8
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -527,7 +527,7 @@ C {devices/lab_pin.sym} 1620 830 0 1 {name=l99 lab=vbcm}
 C {devices/lab_pin.sym} 1620 800 0 1 {name=l100 lab=vdda}
 C {sky130_fd_pr/nfet_01v8.sym} 1600 1000 0 0 {name=M26
 L=16
-W=6.25
+W=7.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"

@@ -11,10 +11,10 @@ folding node stays near 0.3 gm1, which holds the common-mode
 crossover near 1.5 MHz.} -400 -380 0 0 0.2 0.2 {}
 T {220 kohm averaging, light load on the outputs} 40 -20 0 0 0.2 0.2 {}
 T {200 fF bypass, no low pole on the sense node} 290 -20 0 0 0.2 0.2 {}
-T {tail 6 uA, vbp unit 1.6 um/uA at L=2} 540 -220 0 0 0.2 0.2 {}
+T {tail 6 uA in two fingers of the vbcm diode's 4.8 um, so it scales with the reference} 540 -220 0 0 0.2 0.2 {}
 T {15 kohm degeneration} 540 -20 0 0 0.2 0.2 {}
 T {LVT pair, 3 uA each, wide and with each body on its source to keep the tail saturated at ss cold} 540 180 0 0 0.2 0.2 {}
-T {diode mirrored 2.6:12 into the FC sinks, balanced for their drawn 3 um fingers} 540 420 0 0 0.2 0.2 {}
+T {diode mirrored 3:12 into the FC sinks, balanced for their drawn 3 um fingers and the 4 um load fingers} 540 420 0 0 0.2 0.2 {}
 T {hold ties both outputs to vcm} 40 720 0 0 0.2 0.2 {}
 T {power-down clamp} 1040 720 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -360 -300 0 0 {name=p1 lab=vdda}
@@ -42,7 +42,7 @@ C {devices/lab_pin.sym} 250 30 0 1 {name=l8 lab=s}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 400 0 0 0 {name=C2 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 400 -30 0 1 {name=l9 lab=outn}
 C {devices/lab_pin.sym} 400 30 0 1 {name=l10 lab=s}
-C {sky130_fd_pr/pfet_01v8.sym} 500 -200 0 0 {name=MT L=2 W=9.6 model=pfet_01v8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 500 -200 0 0 {name=MT L=2 W=9.6 model=pfet_01v8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
 C {devices/lab_pin.sym} 520 -230 0 1 {name=l11 lab=vdda}
 C {devices/lab_pin.sym} 480 -200 0 0 {name=l12 lab=vbcm}
 C {devices/lab_pin.sym} 520 -170 0 1 {name=l13 lab=t}
@@ -65,12 +65,12 @@ C {devices/lab_pin.sym} 770 170 0 1 {name=l25 lab=s2}
 C {devices/lab_pin.sym} 730 200 0 0 {name=l26 lab=vcm}
 C {devices/lab_pin.sym} 770 230 0 1 {name=l27 lab=dd}
 C {devices/lab_pin.sym} 770 200 0 1 {name=l28 lab=s2}
-C {sky130_fd_pr/nfet_01v8.sym} 500 400 0 0 {name=M3 L=4 W=2.6 model=nfet_01v8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 500 400 0 0 {name=M3 L=4 W=3.0 model=nfet_01v8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
 C {devices/lab_pin.sym} 520 370 0 1 {name=l29 lab=cmfb}
 C {devices/lab_pin.sym} 480 400 0 0 {name=l30 lab=cmfb}
 C {devices/lab_pin.sym} 520 430 0 1 {name=l31 lab=vssa}
 C {devices/lab_pin.sym} 520 400 0 1 {name=l32 lab=vssa}
-C {sky130_fd_pr/nfet_01v8.sym} 750 400 0 0 {name=M4 L=4 W=2.6 model=nfet_01v8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 750 400 0 0 {name=M4 L=4 W=3.0 model=nfet_01v8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
 C {devices/lab_pin.sym} 770 370 0 1 {name=l33 lab=dd}
 C {devices/lab_pin.sym} 730 400 0 0 {name=l34 lab=dd}
 C {devices/lab_pin.sym} 770 430 0 1 {name=l35 lab=vssa}

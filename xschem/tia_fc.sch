@@ -13,7 +13,7 @@ T {LVT pair, 10 uA each, weak inversion for gm near 160 uS; body on the tail nod
 T {fixed sink 4 uA, below the 5 uA cascode branch; 40 um2 for flicker} 560 120 0 0 0.2 0.2 {}
 T {CMFB sink 11 uA, 0.16 V overdrive, 48 um2 for flicker} 960 120 0 0 0.2 0.2 {}
 T {nMOS cascode, 5 uA, short for a fast folding node} 560 -120 0 0 0.2 0.2 {}
-T {pMOS load 5 uA, vbp unit} 1360 -620 0 0 0.2 0.2 {}
+T {pMOS load about 5.6 uA; 4 um fingers follow the vbp diode's 8 um finger where 2 um ones did not} 1360 -620 0 0 0.2 0.2 {}
 T {LVT pMOS cascode, 5 uA, so vbpc clears vssa at ss cold} 1360 -370 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -360 -700 0 0 {name=p1 lab=vdda}
 C {devices/iopin.sym} -360 -670 0 0 {name=p2 lab=vssa}
@@ -211,7 +211,7 @@ C {devices/lab_pin.sym} 1170 100 0 1 {name=l40 lab=vssa}
 C {sky130_fd_pr/pfet_01v8.sym} 1300 -600 0 0 {name=MP1
 L=2
 W=8
-nf=4
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -229,7 +229,7 @@ C {devices/lab_pin.sym} 1320 -600 0 1 {name=l44 lab=vdda}
 C {sky130_fd_pr/pfet_01v8.sym} 1550 -600 0 0 {name=MP2
 L=2
 W=8
-nf=4
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
