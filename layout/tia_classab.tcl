@@ -31,8 +31,8 @@ set devices           {
 }
 
 set ea_res_w          0.35
-set ea_res_l          80.0
-set ea_res_segments   4    ;# even, so both ends sit at the bottom
+set ea_res_segment    20.0
+set lag_cap_side      16.0
 set rz_w              1.41
 set rz_l              2.12
 set rw_w              1.0
@@ -53,7 +53,17 @@ set d_line_y          [expr {$track_y0 + ([llength $tracks] - 1) * $track_pitch 
 set pmos_row_bottom   [expr {$d_line_y + 1.5}]
 set ea_res_y          [expr {$pmos_row_bottom + 10.8}]
 set ea_res_pitch      2.0
-set ea_res_x          {gp r3 44.3 gn r7 35.3} ;# XRP, XRN: end nets, left x
+set lag_cap_top       66.5
+
+# EA resistors as chains of segments, an even count so both ends sit at the
+# bottom; the lag resistors continue the rows of XRP and XRN outwards.
+# name  end nets  left x  segments
+set ea_resistors {
+    rgp   gp r3   44.3    4
+    rgn   gn r7   35.3    4
+    rsp   gp sp   52.3    10
+    rsn   sn gn   15.3    10
+}
 set ring_gap          0.5
 set cc_gap            3.0
 set pin_h             2.5
@@ -335,23 +345,58 @@ foreach {name net} {hn vssa hp vdda} {
 
 # The kit's high-resistance poly head is 2.16 um long.
 set head     2.16
-set segment  [expr {$ea_res_l / $ea_res_segments}]
 set ybot     [expr {$ea_res_y + $head / 2}]
-set ytop     [expr {$ea_res_y + $segment + 1.5*$head}]
-foreach {net_a net_b x0} $ea_res_x {
-    for {set k 0} {$k < $ea_res_segments} {incr k} {
+set ytop     [expr {$ea_res_y + $ea_res_segment + 1.5*$head}]
+foreach {name net_a net_b x0 segments} $ea_resistors {
+    for {set k 0} {$k < $segments} {incr k} {
         set x [expr {$x0 + $k * $ea_res_pitch}]
         at [expr {$x - $ea_res_w / 2}] $ea_res_y
-        magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 r${net_a}$k \
-            w $ea_res_w l $segment nx 1 guard 0 full_metal 1
-        if {$k == $ea_res_segments - 1} break
+        magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 $name$k \
+            w $ea_res_w l $ea_res_segment nx 1 guard 0 full_metal 1
+        if {$k == $segments - 1} break
         set y [expr {$k % 2 ? $ybot : $ytop}]
         rect metal1 [expr {$x - 0.125}] [expr {$y - 0.3}] [expr {$x + $ea_res_pitch + 0.125}] [expr {$y + 0.3}]
     }
     via1 $x0 $ybot
-    drop $net_a $x0 $ybot
     via1 $x $ybot
-    drop $net_b $x $ybot
+    set end($name,$net_a) $x0
+    set end($name,$net_b) $x
+}
+
+# RSN meets RN's gn end through a short bar rather than a second drop.
+foreach {name net} {rgp gp rgp r3 rgn gn rgn r7 rsp gp} {
+    drop $net $end($name,$net) $ybot
+}
+rect metal1 [expr {$end(rsn,gn) - 0.125}] [expr {$ybot - 0.3}] \
+            [expr {$end(rgn,gn) + 0.125}] [expr {$ybot + 0.3}]
+
+# ------------------------------------------------------------------
+# Lag capacitors
+# ------------------------------------------------------------------
+
+# CSP and CSN sit over RSP and RSN, bottom plate on sp or sn, top plate on
+# r3 or r7. At 16 um the generator's met3 reaches 8.93 um either side of the
+# cell origin and 8.2 um above and below, its top-plate met4 spans -8.53 to
+# 7.07 um across and 7.8 um up and down, and the bottom plate's met4 tab
+# lies at 8.43 to 8.91 um, so the top plate is reached from below.
+set cap_y [expr {$lag_cap_top - 8.2}]
+foreach {name res other bottom top_res top} {csp rsp gp sp rgp r3 csn rsn gn sn rgn r7} {
+    set cap_x [expr {($end($res,$other) + $end($res,$bottom)) / 2.0}]
+    at [expr {$cap_x - 8.93}] [expr {$cap_y - 8.2}]
+    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name w $lag_cap_side l $lag_cap_side
+
+    # bottom plate: up from the resistor's end in met3
+    set x $end($res,$bottom)
+    via2 $x $ybot
+    rect metal3 [expr {$x - 0.5}] [expr {$ybot - 0.24}] [expr {$x + 0.5}] [expr {$cap_y - 7.7}]
+
+    # top plate: met4 from the other EA resistor's end, into the plate from below
+    set x  $end($top_res,$top)
+    set xv [expr {min(max($x, $cap_x - 7.83), $cap_x + 6.37)}]
+    via2 $x $ybot
+    via3 $x $ybot
+    rect metal4 [expr {min($x, $xv) - 0.25}] [expr {$ybot - 0.25}] [expr {max($x, $xv) + 0.25}] [expr {$ybot + 0.25}]
+    rect metal4 [expr {$xv - 0.5}] [expr {$ybot - 0.25}] [expr {$xv + 0.5}] [expr {$cap_y - 7.3}]
 }
 
 # ------------------------------------------------------------------
