@@ -4,7 +4,7 @@
 * Noise of one feedback network against 4kT/R
 * ------------------------------------------------------------------
 
-xfb  a 0 0 tia_fbnet
+xfb  a 0 0 0 tia_fbnet
 iin  0 a dc 0 ac 1
 
 .control

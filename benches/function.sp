@@ -4,7 +4,7 @@
 * Wake-up by the sequencer, then a 50 kHz tone
 * ------------------------------------------------------------------
 
-.param t_on=1u t_off=1 t_again=2 idc=0 tone=2u t_tone=15u clock_runs=1
+.param t_on=1u t_off=1 t_again=2 idc=0 tone=2u t_tone=15u clock_runs=1 gain_lo=0 t_lo=1 t_hi=2
 .include $ROOT/benches/wake_netlist.spice
 
 .control

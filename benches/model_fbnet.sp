@@ -8,7 +8,7 @@
 
 * one end driven, the other held at ground, both through sources
 .param da=1 db=0
-xfb    a b 0 tia_fbnet
+xfb    a b 0 0 tia_fbnet
 va     a 0 dc 0 ac {da}
 vb     b 0 dc 0 ac {db}
 

@@ -5,7 +5,7 @@
 * ------------------------------------------------------------------
 
 * enable never rises and the clock is held low
-.param t_on=1 t_off=2 t_again=3 idc=0 tone=0 t_tone=0 clock_runs=0
+.param t_on=1 t_off=2 t_again=3 idc=0 tone=0 t_tone=0 clock_runs=0 gain_lo=0 t_lo=1 t_hi=2
 .include $ROOT/benches/wake_netlist.spice
 
 .control

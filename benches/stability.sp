@@ -15,13 +15,17 @@
 * carries no loop signal of its own. The input break sits at the core's inputs.
 .param vop=0 von=0 iop=0 ion=0 vip=0 vin=0 iip=0 iin=0 step=0 kickp=0 kickn=0
 
+* gain mode: 0 for 80 kohm, 1 for 20 kohm; a row's at = {gain_lo = 1} overrides the default
+.param gain_lo=0
+
 vdd    vdda 0 {vdd}
 vbias  bias_en 0 {vccd}
 vstart startup 0 0
+vgain  gain_lo 0 {gain_lo * vccd}
 xbias  vdda 0 ibias bias_en startup en enb hold holdb vbp vbpc vbnc vbn vbcm vrab vbea tia_bias
 xcore  vdda 0 gatep gaten outp outn vcm vbp vbpc vbnc vbn vbcm vrab vbea en enb hold holdb tia_core
-xfbp   inp outn 0 tia_fbnet
-xfbn   inn outp 0 tia_fbnet
+xfbp   inp outn 0 gain_lo tia_fbnet
+xfbn   inn outp 0 gain_lo tia_fbnet
 xfix   vdda inp inn outp outn vcm ibias tia_fixture
 
 * floating mixer current with a 100 Mohm source resistance; a 0.5 uA step with 10 ns edges

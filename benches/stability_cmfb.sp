@@ -23,8 +23,8 @@ xfc    vdda 0 inp inn ap an cmfbg vbp vbpc vbnc vbn en enb tia_fc
 xabp   vdda 0 ap outp vrab vbea en enb hold holdb tia_classab
 xabn   vdda 0 an outn vrab vbea en enb hold holdb tia_classab
 xcm    vdda 0 outp outn vcm cmfb vbcm en enb hold holdb tia_cmfb
-xfbp   inp outn 0 tia_fbnet
-xfbn   inn outp 0 tia_fbnet
+xfbp   inp outn 0 0 tia_fbnet
+xfbn   inn outp 0 0 tia_fbnet
 xfix   vdda inp inn outp outn vcm ibias tia_fixture
 
 rsrc inp inn 100meg

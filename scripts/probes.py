@@ -27,8 +27,9 @@ and source nets, which the schematic netlists give.
 
 The script is a sign-off command bench: it builds the deck from
 $SIGNOFF_HEADER, $SIGNOFF_NETLIST and the bench deck with its includes
-(leaving out the cells that the netlist supplies), runs ngspice in
-$SIGNOFF_DIR and prints its output. It exits non-zero when ngspice fails or
+(leaving out the cells that the netlist supplies, and restating the
+header's parameters after the deck), runs ngspice in $SIGNOFF_DIR and
+prints its output. It exits non-zero when ngspice fails or
 reports an error.
 """
 
@@ -299,7 +300,16 @@ def device_units(deck_path, root, netlist, paths):
     return {path: list(units(path)) for path in paths}
 
 
-def build(deck_path, root, header, netlist, folder):
+def header_params(header):
+    """The .param lines of sign-off's header: the corner's and the row's parameters."""
+    try:
+        text = Path(header).read_text()
+    except OSError as error:
+        raise ProbeError(f"cannot read {header}: {error.strerror}")
+    return [line for line in logical_lines(text) if line.lower().split()[:1] == [".param"]]
+
+
+def build(deck_path, root, header, netlist, folder, params=()):
     netlist_text = Path(netlist).read_text()
     supplied = set(read_subckts(netlist_text))
     title = Path(deck_path).read_text().splitlines()[0]
@@ -319,7 +329,12 @@ def build(deck_path, root, header, netlist, folder):
     lines = []
     for line in logical_lines(body):
         lines.append(expand(line, units, node) if line.startswith("*@") else line)
-    return "\n".join([title, f".include {header}", f".include {netlist}", *lines, ".end", ""])
+
+    # ngspice keeps the last value of a parameter, so sign-off's own are
+    # restated after the deck, as sign-off does for a plain deck. A deck's
+    # default (.param gain_lo=0) then never overrides a row's at = {...}.
+    return "\n".join([title, f".include {header}", f".include {netlist}", *lines, *params,
+                      ".end", ""])
 
 
 def main():
@@ -332,7 +347,7 @@ def main():
     except KeyError as missing:
         sys.exit(f"probes: {missing} is not set; run this as a sign-off command bench")
     try:
-        text = build(sys.argv[1], os.getcwd(), header, netlist, folder)
+        text = build(sys.argv[1], os.getcwd(), header, netlist, folder, header_params(header))
     except (ProbeError, OSError) as error:
         sys.exit(f"probes: {error}")
     deck = Path(folder) / "run.sp"

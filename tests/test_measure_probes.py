@@ -288,6 +288,52 @@ def test_summed_gm_and_gds_give_the_diode_conductance(tmp_path, netlist):
     assert figures["sum"] == pytest.approx(figures["conductance"], rel=1e-2)
 
 
+def header_run(tmp_path, header_text):
+    root = project(tmp_path, "probes_diode.spice")
+    header = root / "header.spice"
+    header.write_text(header_text)
+    environment = dict(os.environ, SIGNOFF_DIR=str(root / "run"), SIGNOFF_HEADER=str(header),
+                       SIGNOFF_NETLIST=str(CASES / "probes_diode_flat.spice"))
+    return subprocess.run([sys.executable, str(SCRIPT), str(CASES / "probes_param.sp")], cwd=root,
+                          env=environment, capture_output=True, text=True, timeout=120)
+
+
+def test_header_parameter_overrides_the_deck_default(tmp_path):
+    figures = echoed(header_run(tmp_path, "* tt\n.param vdd=1.8\n.param level=1.5\n"))
+    assert figures["node"] == pytest.approx(1.5, abs=1e-6)
+
+
+def test_deck_default_holds_without_a_header_parameter(tmp_path):
+    figures = echoed(header_run(tmp_path, "* tt\n.param vdd=1.8\n"))
+    assert figures["node"] == pytest.approx(0.25, abs=1e-6)
+
+
+def test_header_parameters_follow_the_deck(tmp_path):
+    root = project(tmp_path, "probes_stage.spice")
+    bench = root / "bench.sp"
+    bench.write_text((CASES / "probes_stage.sp").read_text())
+    header = root / "header.spice"
+    header.write_text("* tt\n.lib models.lib tt\n.param vdd=1.8\n.param gain_lo=1.0 seed=3\n")
+    params = probes.header_params(header)
+    assert params == [".param vdd=1.8", ".param gain_lo=1.0 seed=3"]
+    lines = probes.build(bench, root, str(header), CASES / "probes_stage_flat.spice",
+                         root / "run", params).splitlines()
+    assert lines[-3:] == [*params, ".end"]
+    assert lines.index("xdut   vdd 0 inp out stage") < lines.index(".param vdd=1.8")
+
+
+def test_missing_header_exits_non_zero(tmp_path):
+    root = project(tmp_path, "probes_diode.spice")
+    environment = dict(os.environ, SIGNOFF_DIR=str(root / "run"),
+                       SIGNOFF_HEADER=str(root / "nowhere.spice"),
+                       SIGNOFF_NETLIST=str(CASES / "probes_diode_flat.spice"))
+    process = subprocess.run([sys.executable, str(SCRIPT), str(CASES / "probes_param.sp")],
+                             cwd=root, env=environment, capture_output=True, text=True, timeout=60)
+    assert process.returncode != 0
+    assert "nowhere.spice" in process.stderr
+    assert not (root / "run" / "run.sp").exists()
+
+
 def test_ngspice_error_exits_non_zero(tmp_path):
     process = script(tmp_path, CASES / "probes_error.sp")
     assert process.returncode != 0

@@ -50,7 +50,7 @@ def header(corner):
     return "\n".join(lines)
 
 
-def operating_point(tmp_path, corner, core):
+def operating_point(tmp_path, corner, core, gain_lo=0):
     deck = tmp_path / f"{corner}.sp"
     deck.write_text("\n".join([
         "* model ranges",
@@ -63,7 +63,8 @@ def operating_point(tmp_path, corner, core):
         "vdd    vdda 0 {vdd}",
         "vbias  bias_en 0 {vccd}",
         "vstart startup 0 0",
-        "xdut   vdda 0 inp inn outp outn vcm ibias bias_en startup tia",
+        f"vgain  gain_lo 0 {{{gain_lo} * vccd}}",
+        "xdut   vdda 0 inp inn outp outn vcm ibias bias_en startup gain_lo tia",
         "xfix   vdda inp inn outp outn vcm ibias tia_fixture",
         ".control", "set num_threads=1", "op", "print v(outp) v(outn)", ".endc", ".end", ""]))
 
@@ -99,8 +100,9 @@ def extracted(tmp_path_factory):
 
 
 @pytest.mark.parametrize("corner", CORNERS)
-def test_schematic_core(tmp_path, corner):
-    check(operating_point(tmp_path, corner, ROOT / "build/core/tia_core.spice"))
+@pytest.mark.parametrize("gain_lo", [0, 1])
+def test_schematic_core(tmp_path, corner, gain_lo):
+    check(operating_point(tmp_path, corner, ROOT / "build/core/tia_core.spice", gain_lo))
 
 
 @pytest.mark.parametrize("corner", CORNERS)
