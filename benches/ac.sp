@@ -30,6 +30,11 @@ meas ac f3db when tzdb=edge fall=1
 echo "tz_10k_dbohm = $&tz10k"
 echo "bw_hz = $&f3db"
 
+* peaking: the highest gain from 10 kHz up, over the 10 kHz value
+meas ac tzmax max tzdb from=10k to=100meg
+let peak = max(tzmax - tz10k, 0)
+echo "peak_db = $&peak"
+
 * curve for the datasheet, set after the figures so that they print as before
 set wr_singlescale
 set wr_vecnames

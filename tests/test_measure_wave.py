@@ -90,6 +90,7 @@ TRANSIENT = {
     "tone": ["--output", "vod", "--input", "iin", "--freq", 50e3, "--periods", 1],
     "settle": ["--output", "vod", "--ready", "ready", "--enable", "enable",
                "--final-window", 1e-6],
+    "gain_step": ["--output", "vod", "--gain", "enable", "--final-window", 1e-6],
 }
 
 MALFORMED = {
