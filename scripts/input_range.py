@@ -30,15 +30,20 @@ FIGURE      = re.compile(r"^(\w+) = (\S+)\s*$", re.MULTILINE)
 # ------------------------------------------------------------------
 
 def tone(name):
-    """Input amplitude, output amplitude and THD of one drive level's record."""
+    """Input amplitude, output amplitude and THD of one drive level's record.
+
+    An output that no longer carries the tone (an amplifier driven far past
+    its range) gives a THD of +inf, which fails that level."""
     time, output, drive = wave.read(name, ["vod", "drive"])
     if np.ptp(drive) != 0 or drive[0] <= 0:
         raise wave.WaveError(f"{name}: the drive column is not one positive peak current")
     _, (out,) = wave.last_periods(time, [output], FREQ, PERIODS, PER_PERIOD, MAX_STEP)
     bins = np.abs(np.fft.rfft(out)) * 2 / len(out)
     fundamental = bins[PERIODS]
-    if np.ptp(out) == 0 or fundamental < np.ptp(out) / 4:
-        raise wave.WaveError(f"{name}: no tone at {FREQ:g} Hz carries the output")
+    if np.ptp(out) == 0:
+        raise wave.WaveError(f"{name}: the output is flat")
+    if fundamental < np.ptp(out) / 4:
+        return drive[0], fundamental, math.inf
     distortion = math.sqrt(sum(bins[k * PERIODS] ** 2 for k in HARMONICS))
     if distortion <= 0:
         raise wave.WaveError(f"{name}: harmonics are exactly zero")

@@ -69,9 +69,24 @@ def test_gain_above_small_signal_counts_too(tmp_path):
     assert figures["range_ua"] == pytest.approx(4, rel=1e-6)
 
 
+def test_level_without_the_tone_fails_that_level(tmp_path):
+    sweep(tmp_path, hd3=lambda a: 1e-4 if a <= 8e-6 else 5.0)
+    figures = passes(measure(tmp_path))
+    assert figures["range_ua"] == pytest.approx(8, rel=1e-6)
+    assert figures["range_thd_ua"] == pytest.approx(8, rel=1e-6)
+
+
 # ------------------------------------------------------------------
 # Refusals
 # ------------------------------------------------------------------
+
+def test_flat_output_fails(tmp_path):
+    sweep(tmp_path)
+    time = np.linspace(0, 120e-6, 12001)
+    write(tmp_path / "range_5", "time", time, vod=np.zeros_like(time),
+          drive=np.full_like(time, 5e-6))
+    fails(measure(tmp_path), "the output is flat")
+
 
 def test_every_level_holding_fails(tmp_path):
     fails(measure(sweep(tmp_path)), "every drive level holds")
