@@ -10,7 +10,7 @@ CELLS    := tia_bias tia_fc tia_classab tia_cmfb tia_fbnet
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
 .PHONY: all setup netlists core layout cosim characterise test unit clean mismatch-records layout-picture \
-        datasheet-plots datasheet-tables blocker-sweeps
+        datasheet-plots datasheet-tables blocker-sweeps input-range
 
 all: netlists core layout cosim
 
@@ -110,6 +110,17 @@ blocker-sweeps: setup all
 	signoff sim signoff/tia.toml model --corner tt -j 2 --out $(BLOCKER_RUN)
 	$(PYTHON) -m model.blockers --run $(BLOCKER_RUN) \
 	    --record doc/blocker_sweeps.rst --plot doc/blocker_sweeps.png
+
+# Input range in both gain modes at the three corners, recorded whatever it shows
+RANGE_RUNS := tt:0 ss_cold:0 ff_hot:0 tt:1 ss_cold:1 ff_hot:1
+range_cmd   = $(strip signoff sim signoff/tia.toml input_range --corner $(1) $(if $(filter 1,$(2)),--at gain_lo=1)) --out build/records/range_$(1)_$(2)
+range_mode  = $(if $(filter 1,$(2)),20 kohm (gain_lo high),80 kohm (gain_lo low))
+
+input-range: setup all
+	$(foreach run,$(RANGE_RUNS),$(call range_cmd,$(word 1,$(subst :, ,$(run))),$(word 2,$(subst :, ,$(run)))) &&) true
+	$(PYTHON) scripts/input_range.py record --out doc/input_range.rst \
+	    --intro "Largest 50 kHz differential input current, in peak amplitude, for which the THD stays at or below -46 dB and the gain within 1 % of its small-signal value at 50 kHz, at every drive level up to it. The drive is swept in 1 dB steps from half to 3.16 times the drive for 1 Vppd at each corner, so each figure is the largest level of the sweep that holds. The core is extracted from its layout, the bias block and feedback networks are their schematics. The runs are made by make input-range outside CI." \
+	    $(foreach run,$(RANGE_RUNS),"$(word 1,$(subst :, ,$(run)))=$(call range_mode,,$(word 2,$(subst :, ,$(run))))=$(call range_cmd,$(word 1,$(subst :, ,$(run))),$(word 2,$(subst :, ,$(run))))=build/records/range_$(word 1,$(subst :, ,$(run)))_$(word 2,$(subst :, ,$(run)))")
 
 # The picture of the drawn core in the docs, from the GDS that sign-off writes
 PYTHON_EXE ?= python3
