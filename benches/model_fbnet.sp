@@ -6,11 +6,14 @@
 
 .include $ROOT/build/xschem/tia_fbnet.spice
 
-* one end driven, the other held at ground, both through sources
+* ends held at the listening input and output levels, so the gain switch
+* sees its own V_GS; the model bench sets them and the gain mode
 .param da=1 db=0
-xfb    a b 0 0 tia_fbnet
-va     a 0 dc 0 ac {da}
-vb     b 0 dc 0 ac {db}
+.param gain_lo=0 va0=0.6 vb0=0.9
+xfb    a b 0 lo tia_fbnet
+va     a 0 dc {va0} ac {da}
+vb     b 0 dc {vb0} ac {db}
+vlo    lo 0 {gain_lo * vccd}
 
 .control
 set num_threads=1

@@ -6,6 +6,7 @@
 are left in model_fit.json in $SIGNOFF_DIR, where the blocker sweeps read
 them."""
 
+import dataclasses
 import json
 import math
 import os
@@ -57,9 +58,6 @@ def fit_corner(folder, header, netlist, temp_c):
     """Parameters and curves of the model from the block decks."""
     run = lambda deck, name, needed=(): sim.run(deck, name, folder, header, netlist, needed)
 
-    run("benches/model_fbnet.sp", "model_fbnet")
-    network = fit.feedback_network(folder / "y_fbnet_a.dat", folder / "y_fbnet_b.dat")
-
     nodes = ["op_inp", "op_inn", "op_ap", "op_an", "op_outp", "op_outn"]
     op = run("benches/model_stages.sp", "model_stages", ["itail_ua", *nodes])
     elements = fit.stages(folder / "y_input.dat", folder / "y_a.dat", folder / "y_output.dat")
@@ -67,6 +65,7 @@ def fit_corner(folder, header, netlist, temp_c):
     vi0 = (op["op_inp"] + op["op_inn"]) / 2
     va0 = (op["op_ap"] + op["op_an"]) / 2
     vo0 = (op["op_outp"] + op["op_outn"]) / 2
+    network = feedback_network(folder, header, netlist, vi0, vo0, gain_lo=0)
     (folder / "model_op.spice").write_text(
         f"* listening operating point from model_stages\n"
         f".param vi0={vi0:.9g} va0={va0:.9g} vo0={vo0:.9g}\n")
@@ -88,6 +87,25 @@ def fit_corner(folder, header, netlist, temp_c):
     tables = {"va0": va0, "vo0": vo0, "vi0": vi0, "grid_a": grid_a, "grid_o": grid_o,
               "sunk": sunk, "fc_in": fc_in, "fc_current": fc_current}
     return parameters, tables
+
+
+def feedback_network(folder, header, netlist, vi0, vo0, gain_lo):
+    """One feedback network in a gain mode, its ends at the listening levels.
+
+    The low-gain run has a folder of its own, since the deck's data files
+    keep their names.
+    """
+    folder = Path(folder) / ("gain_lo" if gain_lo else "")
+    folder.mkdir(exist_ok=True)
+    params = [f".param gain_lo={gain_lo} va0={vi0:.9g} vb0={vo0:.9g}"]
+    sim.run("benches/model_fbnet.sp", "model_fbnet", folder, header, netlist, params=params)
+    return fit.feedback_network(folder / "y_fbnet_a.dat", folder / "y_fbnet_b.dat")
+
+
+def low_gain(parameters, tables, folder, header, netlist):
+    """The fitted amplifier closed by the low-gain network."""
+    network = feedback_network(folder, header, netlist, tables["vi0"], tables["vo0"], gain_lo=1)
+    return dataclasses.replace(parameters, **network)
 
 
 # ------------------------------------------------------------------
@@ -129,6 +147,12 @@ def parameter_figures(p):
     }
 
 
+def low_gain_figures(p):
+    return {"fit_rf_lo_kohm": p.rf_ohm * 1e-3,
+            "model_tz_10k_lo_dbohm": 20 * math.log10(abs(tia.transimpedance(p, 10e3)[0])),
+            "model_bw_lo_hz": tia.bandwidth(p)}
+
+
 # ------------------------------------------------------------------
 # Transistor-level TIA
 # ------------------------------------------------------------------
@@ -167,9 +191,14 @@ def transistor_figures(folder, header, netlist):
         thd_db = float(thd["thd_db"])
     except (KeyError, ValueError):
         raise sim.SimulationError("thd.py printed no thd_db")
+    low = folder / "gain_lo"
+    low.mkdir(exist_ok=True)
+    ac_lo = sim.run("benches/ac.sp", "sim_ac", low, header, netlist, ["tz_10k_dbohm", "bw_hz"],
+                    params=[".param gain_lo=1"])
     return {"sim_tz_10k_dbohm": ac["tz_10k_dbohm"], "sim_tz_2m_dbohm": tz_high,
             "sim_bw_hz": ac["bw_hz"],
-            "sim_in_100k_pa": noise["in_100k_pa"], "sim_thd_db": thd_db}
+            "sim_in_100k_pa": noise["in_100k_pa"], "sim_thd_db": thd_db,
+            "sim_tz_10k_lo_dbohm": ac_lo["tz_10k_dbohm"], "sim_bw_lo_hz": ac_lo["bw_hz"]}
 
 
 # ------------------------------------------------------------------
@@ -208,6 +237,7 @@ def main():
         folder, header, netlist, temp_c = environment()
         parameters, tables = fit_corner(folder, header, netlist, temp_c)
         figures = {**parameter_figures(parameters), **model_figures(parameters, tables)}
+        figures.update(low_gain_figures(low_gain(parameters, tables, folder, header, netlist)))
         figures.update(transistor_figures(folder, header, netlist))
     except (sim.SimulationError, fit.FitError, curves.CurveError, ValueError,
             np.linalg.LinAlgError) as error:
@@ -215,6 +245,8 @@ def main():
     figures["bw_error_pct"] = 100 * abs(figures["model_bw_hz"] - figures["sim_bw_hz"]) \
         / figures["sim_bw_hz"]
     figures["tz_2m_error_pct"] = error_pct(figures["model_tz_2m_dbohm"], figures["sim_tz_2m_dbohm"])
+    figures["bw_lo_error_pct"] = 100 * abs(figures["model_bw_lo_hz"] - figures["sim_bw_lo_hz"]) \
+        / figures["sim_bw_lo_hz"]
     bad = [name for name, value in figures.items() if not math.isfinite(value)]
     if bad:
         sys.exit(f"model: figures are not finite: {' '.join(bad)}")

@@ -32,16 +32,17 @@ def _script(name):
 probes = _script("probes")
 
 
-def run(deck, name, folder, header, netlist, needed=(), environment=None):
+def run(deck, name, folder, header, netlist, needed=(), environment=None, params=()):
     """Build a deck with its probes resolved, run it in folder as NAME.sp and return its figures.
 
     Every figure in needed must be echoed as a finite number, and any error
     line of ngspice fails the run. environment, where given, replaces the
-    process environment of ngspice.
+    process environment of ngspice. params are .param lines set after the
+    deck's own, so they override its defaults.
     """
     folder = Path(folder)
     try:
-        text = probes.build(ROOT / deck, ROOT, header, netlist, folder)
+        text = probes.build(ROOT / deck, ROOT, header, netlist, folder, params)
     except (probes.ProbeError, OSError) as error:
         raise SimulationError(f"{deck}: {error}")
     (folder / f"{name}.sp").write_text(text)

@@ -482,6 +482,45 @@ def test_run_reads_its_figures(tmp_path):
         pytest.approx(-1e-3)
 
 
+def test_run_parameters_override_the_deck_default(tmp_path):
+    path, folder, header, netlist = deck(tmp_path, ["let x = i(v1)", "echo \"op_ap = $&x\""])
+    path.write_text(path.read_text().replace("v1 a 0 1\n", ".param level=1\nv1 a 0 {level}\n"))
+    figures = sim.run(path, "bench", folder, header, netlist, ["op_ap"], params=[".param level=2"])
+    assert figures["op_ap"] == pytest.approx(-2e-3)
+
+
+# ------------------------------------------------------------------
+# Low-gain mode
+# ------------------------------------------------------------------
+
+def test_low_gain_network_replaces_only_the_feedback(tmp_path, monkeypatch):
+    low = typical(rf_ohm=10e3)
+    admittance_files(tmp_path, low)
+    calls = []
+
+    def fake_run(deck, name, folder, header, netlist, needed=(), environment=None, params=()):
+        calls.append((Path(folder), list(params)))
+        for name in ("y_fbnet_a.dat", "y_fbnet_b.dat"):
+            shutil.copy(tmp_path / name, Path(folder) / name)
+        return {}
+
+    monkeypatch.setattr(sim, "run", fake_run)
+    run_folder = tmp_path / "run"
+    run_folder.mkdir()
+    found = bench.low_gain(typical(), {"vi0": 0.61, "vo0": 0.92}, run_folder, "h", "n")
+    assert calls == [(run_folder / "gain_lo", [".param gain_lo=1 va0=0.61 vb0=0.92"])]
+    assert found == replace(typical(), rf_ohm=pytest.approx(10e3), cf_f=pytest.approx(10e-12),
+                            cshunt_f=pytest.approx(13e-15))
+
+
+def test_low_gain_widens_the_bandwidth_and_drops_12_db():
+    high, low = typical(), typical(rf_ohm=40e3 / 4)
+    figures = bench.low_gain_figures(low)
+    assert figures["model_tz_10k_lo_dbohm"] == pytest.approx(
+        20 * math.log10(abs(tia.transimpedance(high, 10e3)[0])) - 12.04, abs=0.05)
+    assert figures["model_bw_lo_hz"] > 3 * tia.bandwidth(high)
+
+
 # ------------------------------------------------------------------
 # AC levels of the transistor run
 # ------------------------------------------------------------------
