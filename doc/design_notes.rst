@@ -8,7 +8,8 @@ gainwake-tia design notes
 ==================================
 
 Each note records a failure met while the transistor-level circuit was built
-and drawn, with its cause and the fix. Every figure comes from a transistor-level
+and drawn, or while its benches and scripts were written, with its cause and
+the fix. Every figure comes from a transistor-level
 simulation at the corner named. Notes 1 to 4 come from development decks in
 plain SPICE, with ideal bias references, run before the leaf cells were drawn
 in xschem; those decks are not kept. The other notes come from
@@ -344,3 +345,80 @@ keeps the same check on the typical elements.
 
 Doubling gm2 alone stays inside the row, because the class-AB stage's pole
 at gm2 over its load lies well above 2 MHz.
+
+25. A bare capacitor across the error-amplifier resistor
+=========================================================
+
+The review of the drawn core proposed about 0.1 pF across each
+error-amplifier resistor (design review, DR17), to add a zero near the
+local-loop crossover. The capacitor also loads the output device's gate,
+and its zero comes with that pole. With 0.1 pF straight across RP and RN,
+the crossed stability bench at ss, -40 C with resistors high and MIM
+capacitors low gave 30.7 degrees differential and 37.1 degrees common mode,
+against 65.5 and 69.2 degrees with the lag branch that was built
+(``signoff sim signoff/tia.toml stability_crossed --corner ss_cold
+--schematic`` on a scratch copy of commit 3099a6a and on the commit itself).
+The fix puts 200 kohm in series with 0.5 pF across each resistor. The branch
+halves the error-amplifier resistance only above about 1.5 MHz, so the gate
+poles rise and the gain near crossover falls from 1.7 to about 1.2, while
+HD3 at 150 kHz still sees the full 80 kohm.
+
+26. Output common mode that followed vdda
+==========================================
+
+At tt, ripple on vdda reached the output common mode at -13.9 dB at 10 kHz
+(design review, DR19). The folded-cascode sinks and loads, the CMFB tail and
+the output stage are mirrored from one reference current, which moves with
+vdda. Several mirrors were drawn with fingers of a different width from
+their diodes (the CMFB tail, the sink diode and the pMOS loads), so the
+narrow-width effect gave each mirror a different ratio, and a change of the
+reference current moved the sink and load currents by different fractions.
+The CMFB had to absorb the difference, and the output common mode moved
+with it. Each mirror was redrawn with fingers of its diode's width (design
+review, DR19, and the sizes beside the devices), so the branches move by
+nearly the same fraction when the reference current moves. The psrr bench
+notes that with the reference current held ideal the common-mode figure at
+tt is near 70 dB at 10 kHz. ``signoff sim signoff/tia.toml psrr
+--corner tt`` at commit 116dd0e (extracted core) gave 28.1 dB of
+common-mode rejection at 10 kHz and 11.5 dB at 1 MHz, where the CMFB loop
+gain has fallen.
+
+27. Crossed passive corners that changed nothing
+================================================
+
+The first version of the crossed stability bench replaced only the rescap
+section of the kit's corner library. The figures matched the corner's own
+to every printed digit, because the kit's continuous resistor and MIM
+models take their sheet resistance and capacitance from the
+``parameters_res_*`` and ``parameters_cap_*`` files that each corner's
+header includes, not from the section. ``scripts/crossed.py`` now switches
+those files with the section, and ``tests/test_crossed.py`` checks the
+rewritten headers against the cases in ``tests/cases/``.
+
+28. A deck default that overrode a row's parameter
+==================================================
+
+A command bench is built by ``scripts/probes.py``, which put the deck
+after sign-off's header. ngspice keeps the last value of a parameter, so a
+deck's own ``.param gain_lo=0`` overrode the row's ``gain_lo = 1`` and the
+low-gain rows of the stability bench measured the default mode. The script
+now restates the header's parameters after the deck, as sign-off does for a
+plain deck, and ``tests/test_measure_probes.py`` shows the header value
+winning and the deck default holding without one.
+
+29. Input-range sweep stopped by an overdriven level
+====================================================
+
+At ff, 85 C in low gain, a drive level of the input-range sweep left no
+tone that the THD script could find in the output, and the script stopped
+the whole run. A level whose output has lost the tone now fails that level.
+The range is the largest level that holds together with every level below
+it.
+
+30. A sine current source read as zero
+======================================
+
+The input-range deck first saved the drive as the current vector of its
+sine source, which ngspice reports as the source's DC value (zero) through
+a transient. The deck writes the drive amplitude as a constant column
+instead.

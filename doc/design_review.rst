@@ -11,7 +11,9 @@ The plan was reviewed before design work by reviewers who had no part in it.
 They worked concrete cases through it by hand and with small models, and the
 plan was fixed before any cell was drawn. A second reading of the plan added
 cases R1 and R2, and a review of the first transistor-level circuit, with
-single benches run at single corners, added DR13 to DR16. The table below keeps each finding with its failing case,
+single benches run at single corners, added DR13 to DR16. A review of the
+drawn core, the model and the sequencer's sign-off added DR17 to DR21. The
+table below keeps each finding with its failing case,
 its severity, the fix and the test or run of this project that covers it.
 Rows and benches named here are in ``signoff/tia.toml``.
 
@@ -158,6 +160,55 @@ Rows and benches named here are in ``signoff/tia.toml``.
      - Row ``ready_time`` (enable to ``ready``, at most 10 us) beside the
        order rows ``wakeup_ready_order``, ``wake_rail_order``,
        ``wake_abort_order`` and ``wake_mismatch_order``.
+   * - DR17
+     - high
+     - The class-AB local loop falls under 50 degrees at ss, 1.62 V, -40 C
+       with the resistors high and the MIM capacitors low, a corner that
+       the kit defines and that sign-off's corners cannot express. No
+       stability row drew mismatch.
+     - A lag branch of 200 kohm and 0.5 pF across each error-amplifier
+       resistor (RSP/CSP, RSN/CSN), drawn in the class-AB cell. It lowers
+       the error-amplifier gain above about 1.5 MHz and lifts the gate
+       poles, while the full 80 kohm stays in place at 150 kHz. A bare
+       capacitor across the resistor lost margin (design note 25).
+     - Rows ``dm_phase_margin_mismatch`` and ``cm_phase_margin_mismatch``
+       (30 samples at ss_cold), and the ``stability_crossed`` rows at
+       ss_cold with res-high, cap-low and at ff_hot with res-low, cap-high;
+       ``classab_hd3`` and ``thd`` at every corner.
+   * - DR18
+     - medium
+     - The model's bandwidth row is set by the feedback network and the
+       mixer capacitance, so a model with half the first-stage
+       transconductance still passes it.
+     - The model bench also compares the closed-loop transimpedance at
+       2 MHz, where the amplifier's loop gain sets it (design note 24).
+     - Row ``model_tz_2m`` at every corner beside ``model_bandwidth``;
+       the model test on halved gm1 and gm2.
+   * - DR19
+     - medium
+     - The output common mode follows vdda at -13.9 dB at 10 kHz, so
+       ripple on vdda moves the mixer's common mode.
+     - The bias mirrors are drawn to the finger widths of their diodes and
+       the CMFB and folding loads are matched to them, so the output
+       common mode holds when the reference current moves with vdda
+       (design note 26).
+     - ``psrr`` rows ``psrr_cm`` (nominal) and ``psrr_dm`` (30 samples) at
+       every corner; the datasheet states both at 10 kHz and 1 MHz.
+   * - DR20
+     - low
+     - The power-down vccd current leaves out the sequencer, which runs in
+       d_cosim and draws nothing in the bench.
+     - Not built here. It comes with the hard macro, where the sequencer's
+       routed cells are simulated at transistor level.
+     - Open; the hard macro's issue.
+   * - DR21
+     - low
+     - The folding sinks and the pMOS loads were interdigitated ABAB, not
+       common-centroid, so a linear gradient reaches the offset.
+     - ABBA placement with end dummies on the sink and load rows of
+       ``layout/tia_fc.tcl``, as the input pair has.
+     - ``signoff run signoff/core.toml`` (DRC, LVS) and the offset rows on
+       the extracted core.
    * - R1
      - high
      - A slow pole on `cmfb` or at the first stage is hidden from a break at

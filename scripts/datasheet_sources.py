@@ -39,6 +39,11 @@ BENCHES = {
                                   "supplies from the layout"),
     "pdown":          (EXTRACTED, "deck bench whose macro instantiates tia_core, which sign-off "
                                   "supplies from the layout"),
+    "stability_crossed": (EXTRACTED, "command bench on the cells tia_bias, tia_core and tia_fbnet"),
+    "psrr":           (EXTRACTED, "command bench on the cells tia_bias, tia_core and tia_fbnet"),
+    "input_range":    (EXTRACTED, "command bench on the cells tia_bias, tia_core and tia_fbnet"),
+    "gain_step":      (EXTRACTED, "deck bench whose macro instantiates tia_core, which sign-off "
+                                  "supplies from the layout"),
     "stability_cmfb": (SCHEMATIC, "the cmfb net lies inside the drawn core, so the deck wires "
                                   "the core's xschem cells itself"),
     "classab_hd3":    (SCHEMATIC, "one output stage alone, from its xschem cell, since the drawn "

@@ -24,9 +24,11 @@ HEADER  = ["row", "where", "value", "unit", "netlist"]
 # unit as printed: (unit as tabulated, factor)
 UNITS = {"Hz": ("kHz", 1e-3)}
 
-WHERE_PLAIN  = re.compile(r"^(?P<corner>[a-z0-9_]+)$")
-WHERE_SAMPLE = re.compile(r"^(?P<corner>[a-z0-9_]+) sample (?P<sample>[1-9][0-9]*)$")
-WHERE_STAT   = re.compile(r"^(?P<corner>[a-z0-9_]+), (?P<statistic>\S+) of "
+# a row's own settings (its at) follow the corner, as in "tt gain_lo=1.0"
+SETTINGS     = r"(?P<settings>(?: [a-z_][a-z0-9_]*=[^ ,=]+)*)"
+WHERE_PLAIN  = re.compile(r"^(?P<corner>[a-z0-9_]+)" + SETTINGS + "$")
+WHERE_SAMPLE = re.compile(r"^(?P<corner>[a-z0-9_]+)" + SETTINGS + r" sample (?P<sample>[1-9][0-9]*)$")
+WHERE_STAT   = re.compile(r"^(?P<corner>[a-z0-9_]+)" + SETTINGS + r", (?P<statistic>\S+) of "
                           r"(?P<count>[1-9][0-9]*) samples$")
 
 
@@ -52,6 +54,7 @@ class Row:
         self.stretch = entry.get("stretch", False)
         self.samples = entry.get("samples", 0)
         self.statistic = entry.get("statistic")
+        self.at = entry.get("at", {})
         # a row of mismatch samples with no corners of its own runs at the typical corner
         default = [TYPICAL] if self.samples else corners
         self.corners = entry.get("corners", default)
@@ -148,12 +151,22 @@ def parse_where(row, where):
         if match["statistic"] != row.statistic or int(match["count"]) != row.samples:
             raise TableError(f"row {row.name}: where {where!r} is not {row.statistic} of "
                              f"{row.samples} samples")
+    settings = {}
+    for setting in match["settings"].split():
+        name, value = setting.split("=")
+        try:
+            settings[name] = float(value)
+        except ValueError:
+            raise TableError(f"row {row.name}: setting {setting!r} is not a number")
+    if settings != {name: float(value) for name, value in row.at.items()}:
+        raise TableError(f"row {row.name}: where {where!r} does not hold the row's settings "
+                         f"{row.at}")
     sample = int(match["sample"]) if row.kind == "samples" else 0
-    return match["corner"], sample
+    return match["corner"], sample, match["corner"] + match["settings"].replace(" ", "_").replace("=", "_")
 
 
 def collect(runs, rows, notes):
-    """{row: {corner: [(sample, value, run number)]}} over every run."""
+    """{row: {corner: [(sample, value, run number, run folder name)]}} over every run."""
     table = defaultdict(lambda: defaultdict(list))
     for number, (_, folder, _) in enumerate(runs, 1):
         for name, where, value, unit in read_values(Path(folder) / "spec" / "values.csv"):
@@ -162,7 +175,7 @@ def collect(runs, rows, notes):
             row = rows[name]
             if unit != row.unit:
                 raise TableError(f"{folder}: row {name} in {unit!r}, configured {row.unit!r}")
-            corner, sample = parse_where(row, where)
+            corner, sample, folder_name = parse_where(row, where)
             if corner not in row.corners:
                 notes.append(f"row {name} has a value at {corner}, outside its corners, "
                              f"in {folder}; it is left out")
@@ -170,12 +183,12 @@ def collect(runs, rows, notes):
             entries = table[name][corner]
             if any(entry[2] != number for entry in entries):
                 raise TableError(f"row {name} at {corner} comes from two runs")
-            entries.append((sample, value, number))
+            entries.append((sample, value, number, folder_name))
     return table
 
 
 def check_count(row, corner, entries):
-    samples = [sample for sample, _, _ in entries]
+    samples = [entry[0] for entry in entries]
     if row.kind == "plain" and len(entries) != 1:
         raise TableError(f"row {row.name} has {len(entries)} values at {corner}")
     if row.kind == "3sigma" and len(entries) != 2:
@@ -215,11 +228,11 @@ def check_sources(runs, rows, table):
     for name, by_corner in table.items():
         row = rows[name]
         for corner, entries in by_corner.items():
-            for number in {entry[2] for entry in entries}:
+            for number, name_of_run in {(entry[2], entry[3]) for entry in entries}:
                 _, folder, schematic = runs[number - 1]
                 bench = Path(folder) / "spec" / row.bench
-                folders = [bench / corner] if row.kind == "plain" else \
-                    sorted(bench.glob(f"{corner}_sample_*"))
+                folders = [bench / name_of_run] if row.kind == "plain" else \
+                    sorted(bench.glob(f"{name_of_run}_sample_*"))
                 if not folders or not all(path.is_dir() for path in folders):
                     raise TableError(f"{folder}: no run folder of {row.bench} at {corner}")
                 for path in folders:
@@ -350,7 +363,7 @@ def build(config, runs, partial, notes):
             if corner not in by_corner:
                 raise TableError(f"row {name} has no value at corner {corner}")
             check_count(row, corner, by_corner[corner])
-        values = {corner: [value for _, value, _ in by_corner[corner]] for corner in row.corners}
+        values = {corner: [entry[1] for entry in by_corner[corner]] for corner in row.corners}
         numbers = {entry[2] for entries in by_corner.values() for entry in entries}
         sections[row.origin].append((row, summarize(row.kind, values), found[name], numbers))
     return corners, [("Specification rows", sections["specification"]),

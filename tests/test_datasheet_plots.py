@@ -473,6 +473,52 @@ def test_value_outside_the_row_corners_is_noted(tmp_path):
     assert len(notes) == 1 and "active_power" in notes[0]
 
 
+AT_ROW = """
+[[spec]]
+name   = "transimpedance_lo"
+figure = "ac.tz_10k_dbohm"
+at     = {gain_lo = 1}
+min    = 83
+max    = 88
+unit   = "dBohm"
+about  = "transimpedance at 10 kHz, low gain"
+"""
+AT_VALUES = {"tt": 86.02, "ss_cold": 86.83, "ff_hot": 84.99}
+
+
+def at_row_case(tmp_path, where="{corner} gain_lo=1.0"):
+    config = tmp_path / "config.toml"
+    config.write_text(Path(CONFIG).read_text() + AT_ROW)
+    values = (CASES / "datasheet_values.csv").read_text() + "".join(
+        f"transimpedance_lo,{where.format(corner=corner)},{value},dBohm,schematic\n"
+        for corner, value in AT_VALUES.items())
+    root = sign_off_folder(tmp_path / "run", values)
+    for corner in AT_VALUES:
+        run_folder(root / "spec" / "ac" / f"{corner}_gain_lo_1.0")
+    return config, root
+
+
+def test_row_with_settings_reads_its_own_run_folders(tmp_path):
+    config, root = at_row_case(tmp_path)
+    _, sections, _, _ = tables.build(str(config), [("run", str(root), False)], False, [])
+    rows = {row.name: numbers for _, entries in sections for row, numbers, _, _ in entries}
+    assert rows["transimpedance_lo"] == (84.99, 86.02, 86.83)
+    assert rows["transimpedance"] == (97.05, 98.06, 98.84)
+
+
+def test_row_with_settings_needs_them_in_where(tmp_path):
+    config, root = at_row_case(tmp_path, "{corner}")
+    with pytest.raises(tables.TableError, match="settings"):
+        tables.build(str(config), [("run", str(root), False)], False, [])
+
+
+def test_row_with_settings_needs_its_run_folder(tmp_path):
+    config, root = at_row_case(tmp_path)
+    shutil.rmtree(root / "spec" / "ac" / "tt_gain_lo_1.0")
+    with pytest.raises(tables.TableError, match="no run folder of ac at tt"):
+        tables.build(str(config), [("run", str(root), False)], False, [])
+
+
 # ------------------------------------------------------------------
 # Whole plot step on made-up runs
 # ------------------------------------------------------------------
