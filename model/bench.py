@@ -148,7 +148,7 @@ def parameter_figures(p):
 
 
 def low_gain_figures(p):
-    return {"fit_rf_lo_kohm": p.rf_ohm * 1e-3,
+    return {"fit_rf_lo_kohm": p.rf_ohm * 1e-3, "fit_cf_lo_pf": p.cf_f * 1e12,
             "model_tz_10k_lo_dbohm": 20 * math.log10(abs(tia.transimpedance(p, 10e3)[0])),
             "model_bw_lo_hz": tia.bandwidth(p)}
 

@@ -41,3 +41,7 @@ C {devices/lab_pin.sym} 380 -150 0 0 {name=l10 lab=lo}
 C {devices/lab_pin.sym} 420 -120 0 1 {name=l11 lab=a}
 C {devices/lab_pin.sym} 420 -150 0 1 {name=l12 lab=sub}
 C {devices/ipin.sym} -200 -70 0 0 {name=p4 lab=lo}
+T {low gain: 10 pF more, so the feedback pole-zero pair sits well below the loop crossover} 560 -110 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 0 0 0 {name=C2 model=cap_mim_m3_1 W=70.7 L=70.7 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 600 -30 0 0 {name=l13 lab=sw}
+C {devices/lab_pin.sym} 600 30 0 0 {name=l14 lab=b}
