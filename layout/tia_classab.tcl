@@ -31,8 +31,8 @@ set devices           {
 }
 
 set ea_res_w          0.35
-set ea_res_segment    20.0
-set lag_cap_side      16.0
+set ea_res_segment    16.0
+set lag_cap_side      22.0
 set rz_w              1.41
 set rz_l              2.12
 set rw_w              1.0
@@ -53,16 +53,16 @@ set d_line_y          [expr {$track_y0 + ([llength $tracks] - 1) * $track_pitch 
 set pmos_row_bottom   [expr {$d_line_y + 1.5}]
 set ea_res_y          [expr {$pmos_row_bottom + 10.8}]
 set ea_res_pitch      2.0
-set lag_cap_top       66.5
+set lag_cap_top       68.0
 
 # EA resistors as chains of segments, an even count so both ends sit at the
 # bottom; the lag resistors continue the rows of XRP and XRN outwards.
 # name  end nets  left x  segments
 set ea_resistors {
-    rgp   gp r3   44.3    4
-    rgn   gn r7   35.3    4
-    rsp   gp sp   52.3    10
-    rsn   sn gn   15.3    10
+    rgp   gp r3   44.3    6
+    rgn   gn r7   31.3    6
+    rsp   gp sp   56.3    8
+    rsn   sn gn   15.3    8
 }
 set ring_gap          0.5
 set cc_gap            3.0
@@ -375,28 +375,30 @@ rect metal1 [expr {$end(rsn,gn) - 0.125}] [expr {$ybot - 0.3}] \
 # ------------------------------------------------------------------
 
 # CSP and CSN sit over RSP and RSN, bottom plate on sp or sn, top plate on
-# r3 or r7. At 16 um the generator's met3 reaches 8.93 um either side of the
-# cell origin and 8.2 um above and below, its top-plate met4 spans -8.53 to
-# 7.07 um across and 7.8 um up and down, and the bottom plate's met4 tab
-# lies at 8.43 to 8.91 um, so the top plate is reached from below.
-set cap_y [expr {$lag_cap_top - 8.2}]
+# r3 or r7. With h half the side, the generator's met3 reaches h + 0.93 um
+# either side of the cell origin and h + 0.2 um above and below, its
+# top-plate met4 spans -(h + 0.53) to h - 0.93 um across and h - 0.2 um up
+# and down, and the bottom plate's met4 tab lies at h + 0.43 to h + 0.91 um,
+# so the top plate is reached from below.
+set h     [expr {$lag_cap_side / 2.0}]
+set cap_y [expr {$lag_cap_top - $h - 0.2}]
 foreach {name res other bottom top_res top} {csp rsp gp sp rgp r3 csn rsn gn sn rgn r7} {
     set cap_x [expr {($end($res,$other) + $end($res,$bottom)) / 2.0}]
-    at [expr {$cap_x - 8.93}] [expr {$cap_y - 8.2}]
+    at [expr {$cap_x - $h - 0.93}] [expr {$cap_y - $h - 0.2}]
     magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name w $lag_cap_side l $lag_cap_side
 
     # bottom plate: up from the resistor's end in met3
     set x $end($res,$bottom)
     via2 $x $ybot
-    rect metal3 [expr {$x - 0.5}] [expr {$ybot - 0.24}] [expr {$x + 0.5}] [expr {$cap_y - 7.7}]
+    rect metal3 [expr {$x - 0.5}] [expr {$ybot - 0.24}] [expr {$x + 0.5}] [expr {$cap_y - $h + 0.3}]
 
     # top plate: met4 from the other EA resistor's end, into the plate from below
     set x  $end($top_res,$top)
-    set xv [expr {min(max($x, $cap_x - 7.83), $cap_x + 6.37)}]
+    set xv [expr {min(max($x, $cap_x - $h + 0.17), $cap_x + $h - 1.63)}]
     via2 $x $ybot
     via3 $x $ybot
     rect metal4 [expr {min($x, $xv) - 0.25}] [expr {$ybot - 0.25}] [expr {max($x, $xv) + 0.25}] [expr {$ybot + 0.25}]
-    rect metal4 [expr {$xv - 0.5}] [expr {$ybot - 0.25}] [expr {$xv + 0.5}] [expr {$cap_y - 7.3}]
+    rect metal4 [expr {$xv - 0.5}] [expr {$ybot - 0.25}] [expr {$xv + 0.5}] [expr {$cap_y - $h + 0.7}]
 }
 
 # ------------------------------------------------------------------

@@ -6,7 +6,7 @@ S {}
 E {}
 T {tia_classab
 Class-AB output stage with two error amplifiers} -400 -500 0 0 0.5 0.5 {}
-T {EA_P: 2 uA a side, gain gm R/2 near 1.4, swing +/-0.16 V on the MP gate} 0 -150 0 0 0.25 0.25 {}
+T {EA_P: 2 uA a side, gain gm R/2 near 1.7, swing +/-0.19 V on the MP gate} 0 -150 0 0 0.25 0.25 {}
 T {EA_N: folded through two pMOS mirrors onto the MN replica} 700 -150 0 0 0.25 0.25 {}
 T {Each EA rests near its replica gate, so Iq is 6 x 2 uA by the W/L ratio,
 raised to 14 to 18 uA over the corners by the replicas' longer L.
@@ -15,10 +15,12 @@ and keeps the gate pole near 40 MHz.} -400 -380 0 0 0.2 0.2 {}
 T {LVT pair, W/L 2 keeps the EA gain and the local loop low, tail near 0.25 V at ss cold} 40 250 0 0 0.2 0.2 {}
 T {tail 4 uA, vbea unit 1 um/uA at L=4} 160 420 0 0 0.2 0.2 {}
 T {MP replica, 2 x 3 um at L=1.5, 9 um2 so Iq follows the ratio} 40 -20 0 0 0.2 0.2 {}
-T {80 kohm bounds EA gain; 85 kohm left 51 degrees on the drawn local loop at ss cold} 470 100 0 0 0.2 0.2 {}
-T {RSP/CSP and RSN/CSN: 200 kohm and 0.5 pF across RP and RN drop the EA gain
-from 1.7 to 1.2 above about 1.5 MHz and lift the gate poles, for the
-local loop at ss cold with low MIM; HD3 at 150 kHz keeps the full 80 kohm.
+T {96 kohm bounds EA gain and sets the gate swing to 2 uA x R.
+At 80 kohm MN fell short of the 50 uA that low gain sinks at ff hot.} 470 100 0 0 0.2 0.2 {}
+T {RSP/CSP and RSN/CSN: 128 kohm and 1 pF across RP and RN drop the EA gain
+from 2.0 to 1.2 above about 1.3 MHz and lift the gate poles, for the
+local loop at ss cold with low MIM; HD3 at 150 kHz keeps the full 96 kohm.
+0.8 pF left the drawn local loop about 1 degree lower at tt and ss cold.
 A bare capacitor there adds to the gate node and cost 30 degrees.} 470 -100 0 0 0.2 0.2 {}
 T {MN replica, 2 x 3 um at L=1.5, 9 um2 so Iq follows the ratio} 1490 320 0 0 0.2 0.2 {}
 T {12 x 1 um fingers, Iq 17 uA at tt, pushes 45 uA} 1940 -20 0 0 0.2 0.2 {}
@@ -64,15 +66,15 @@ C {devices/lab_pin.sym} 270 -30 0 1 {name=l17 lab=vdda}
 C {devices/lab_pin.sym} 230 0 0 0 {name=l18 lab=r3}
 C {devices/lab_pin.sym} 270 30 0 1 {name=l19 lab=gp}
 C {devices/lab_pin.sym} 270 0 0 1 {name=l20 lab=vdda}
-C {sky130_fd_pr/res_high_po.sym} 450 100 0 0 {name=RP W=0.35 L=80 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 450 100 0 0 {name=RP W=0.35 L=96 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 450 70 0 1 {name=l21 lab=gp}
 C {devices/lab_pin.sym} 450 130 0 1 {name=l22 lab=r3}
 C {devices/lab_pin.sym} 430 100 0 0 {name=l23 lab=vssa}
-C {sky130_fd_pr/res_high_po.sym} 570 100 0 0 {name=RSP W=0.35 L=200 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 570 100 0 0 {name=RSP W=0.35 L=128 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 570 70 0 1 {name=l94 lab=gp}
 C {devices/lab_pin.sym} 570 130 0 1 {name=l95 lab=sp}
 C {devices/lab_pin.sym} 550 100 0 0 {name=l96 lab=vssa}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 570 200 0 0 {name=CSP model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 570 200 0 0 {name=CSP model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 570 170 0 1 {name=l97 lab=r3}
 C {devices/lab_pin.sym} 570 230 0 1 {name=l98 lab=sp}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 700 200 0 0 {name=N1 L=2 W=4 model=nfet_01v8_lvt nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
@@ -120,15 +122,15 @@ C {devices/lab_pin.sym} 1220 270 0 1 {name=l56 lab=gn}
 C {devices/lab_pin.sym} 1180 300 0 0 {name=l57 lab=r7}
 C {devices/lab_pin.sym} 1220 330 0 1 {name=l58 lab=vssa}
 C {devices/lab_pin.sym} 1220 300 0 1 {name=l59 lab=vssa}
-C {sky130_fd_pr/res_high_po.sym} 1650 150 0 0 {name=RN W=0.35 L=80 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1650 150 0 0 {name=RN W=0.35 L=96 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1650 120 0 1 {name=l60 lab=gn}
 C {devices/lab_pin.sym} 1650 180 0 1 {name=l61 lab=r7}
 C {devices/lab_pin.sym} 1630 150 0 0 {name=l62 lab=vssa}
-C {sky130_fd_pr/res_high_po.sym} 1770 150 0 0 {name=RSN W=0.35 L=200 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1770 150 0 0 {name=RSN W=0.35 L=128 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1770 120 0 1 {name=l99 lab=gn}
 C {devices/lab_pin.sym} 1770 180 0 1 {name=l100 lab=sn}
 C {devices/lab_pin.sym} 1750 150 0 0 {name=l101 lab=vssa}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1770 250 0 0 {name=CSN model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1770 250 0 0 {name=CSN model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1770 220 0 1 {name=l102 lab=r7}
 C {devices/lab_pin.sym} 1770 280 0 1 {name=l103 lab=sn}
 C {sky130_fd_pr/pfet_01v8.sym} 1900 0 0 0 {name=MP L=0.5 W=12 model=pfet_01v8 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
