@@ -39,24 +39,27 @@ set inner_width 0.5
 
 # row centres; the sinks take two rows each
 set y_mf   {3.0 7.3}
-set y_mc   {11.6 15.9}
-set y_mn   20.2
-set y_pair 29.1
-set y_p1   42.3
-set y_mt   52.9
-set y_mp   60.2
+set y_mc   {14.6 26.1}
+set y_mn   33.4
+set y_pair 61.05
+set y_p1   93.0
+set y_mt   103.6
+set y_mp   110.9
+
+# p-tap strip between the two rows of CMFB sinks
+set y_tap  20.3
 
 # tap rings on vssa, t and vdda: type  left  bottom  right  top
 set rings {
-    p  -19.2   0.6  19.2  22.6
-    n  -11.7  24.1  11.7  34.1
-    n  -11.3  36.1  11.3  63.4
+    p  -19.2   0.6  19.2  35.8
+    n  -11.7  37.3  11.7  84.8
+    n  -11.3  86.8  11.3 114.1
 }
 
 # n-wells: left  bottom  right  top
 set wells {
-    -12.0  23.8  12.0  34.4
-    -11.6  35.8  11.6  63.7
+    -12.0  37.0  12.0  85.1
+    -11.6  86.5  11.6 114.4
 }
 
 # ------------------------------------------------------------------
@@ -199,6 +202,12 @@ foreach {type x1 y1 x2 y2} $rings {
     ring $type $x1 $y1 $x2 $y2
 }
 
+# The CMFB sink rows are taller than 15 um from the ring, so a strip
+# across the ring between them keeps every n-diffusion near a p-tap.
+rect locali -19.2 [expr {$y_tap - 0.085}] 19.2 [expr {$y_tap + 0.085}]
+rect psc    -18.8 [expr {$y_tap - 0.085}] 18.8 [expr {$y_tap + 0.085}]
+rect psd    -19.2 [expr {$y_tap - 0.085}] 19.2 [expr {$y_tap + 0.085}]
+
 # ------------------------------------------------------------------
 # Fixed sinks MF1/MF2
 # ------------------------------------------------------------------
@@ -242,21 +251,26 @@ foreach y_row $y_mf units $mf_rows {
 # CMFB sinks MC1/MC2
 # ------------------------------------------------------------------
 
-# Placed like the fixed sinks, in two-finger units.
-# unit  x  source  drain
+# Placed like the fixed sinks, in one-finger units.
+# unit  x  drain (vssa for a dummy)  drain column (0 left, 1 right)
 set mc_rows {
-    { MCD1 -13.95 vssa vssa  MC1a -4.65 vssa fp  MC2a 4.65 vssa fn  MCD2 13.95 vssa vssa }
-    { MCD3 -13.95 vssa vssa  MC2b -4.65 vssa fn  MC1b 4.65 vssa fp  MCD4 13.95 vssa vssa }
+    { MCD1 -13.5 vssa 1  MC1a -4.5 fp 1  MC2a 4.5 fn 0  MCD2 13.5 vssa 0 }
+    { MCD3 -13.5 vssa 1  MC2b -4.5 fn 1  MC1b 4.5 fp 0  MCD4 13.5 vssa 0 }
 }
 
 foreach y_row $y_mc units $mc_rows {
     set y_vssa [expr {$y_row + 0.6}]
     set y_fp   $y_row
     set y_fn   [expr {$y_row - 0.6}]
-    two_finger_units $units nfet_01v8 $y_row 3 4 [dict create vssa $y_vssa fp $y_fp fn $y_fn]
+    foreach {name x drain side} $units {
+        device $name nfet_01v8 $x $y_row 9 7 1
+        set cols [columns_of $x 7 1]
+        mcon [lindex $cols $side] [set y_$drain]
+        mcon [lindex $cols [expr {1 - $side}]] $y_vssa
+    }
     bus $y_vssa -19.25 19.25
-    bus $y_fp   -16.25  6.9
-    bus $y_fn    -6.9  16.25
+    bus $y_fp   -16.25  4.75
+    bus $y_fn    -4.75 16.25
     mcon -19.2 $y_vssa
     mcon  19.2 $y_vssa
     drop vssa $y_vssa
@@ -264,14 +278,14 @@ foreach y_row $y_mc units $mc_rows {
     drop fn $y_fn
 
     # The cmfb column lies over a dummy, so the inner gates reach it in met1.
-    set y_cmfb [gate_y $y_row 3 1 nfet]
-    gate_strip -8.8 8.8 $y_cmfb
+    set y_cmfb [gate_y $y_row 9 1 nfet]
+    gate_strip -8.6 8.6 $y_cmfb
     mcon -7.0 $y_cmfb
     mcon  7.0 $y_cmfb
     bus $y_cmfb -7.1 12.5
     drop cmfb $y_cmfb
-    gate_strip -19.2 -9.8 $y_cmfb
-    gate_strip   9.8 19.2 $y_cmfb
+    gate_strip -19.2 -9.4 $y_cmfb
+    gate_strip   9.4 19.2 $y_cmfb
 }
 
 # ------------------------------------------------------------------
@@ -313,14 +327,16 @@ set pair_units {
     M2d    7.7  inn  fn
     MD2    9.9  t    t
 }
-set y_t     [list [expr {$y_pair - 2.4}] [expr {$y_pair + 2.4}]]
-set y_fp    [expr {$y_pair + 0.6}]
-set y_fn    [expr {$y_pair - 0.6}]
-set y_inp   [gate_y $y_pair 7.5  1 pfet]
-set y_inn   [gate_y $y_pair 7.5 -1 pfet]
+# The 45 um fingers are contacted at three or four heights each, so that
+# no point of a finger is more than 12 um of local interconnect from met1.
+set y_t  [lmap dy {-2.4 2.4 -14.4 14.4} {expr {$y_pair + $dy}}]
+set y_fp [lmap dy {0.6 12.6 -11.4} {expr {$y_pair + $dy}}]
+set y_fn [lmap dy {-0.6 -12.6 11.4} {expr {$y_pair + $dy}}]
+set y_inp   [gate_y $y_pair 45  1 pfet]
+set y_inn   [gate_y $y_pair 45 -1 pfet]
 
 foreach {name x gate drain} $pair_units {
-    device $name pfet_01v8_lvt $x $y_pair 7.5 0.5 2
+    device $name pfet_01v8_lvt $x $y_pair 45 0.5 2
     lassign [columns_of $x 0.5 2] left middle right
     gate_strip [expr {$x - 0.645}] [expr {$x + 0.645}] $y_inp
     gate_strip [expr {$x - 0.645}] [expr {$x + 0.645}] $y_inn
@@ -331,7 +347,7 @@ foreach {name x gate drain} $pair_units {
     if {$drain eq "t"} {
         foreach y $y_t {mcon $middle $y}
     } else {
-        mcon $middle [set y_$drain]
+        foreach y [set y_$drain] {mcon $middle $y}
     }
     if {$gate ne "t"} {
         mcon $x [set y_$gate]
@@ -348,12 +364,16 @@ foreach y $y_t {
     mcon  11.7 $y
 }
 drop t [lindex $y_t 1]
-bus $y_fp  -16.25  8.0
-bus $y_fn   -8.0  16.25
+foreach y $y_fp {
+    bus $y -16.25 8.0
+    drop fp $y
+}
+foreach y $y_fn {
+    bus $y -8.0 16.25
+    drop fn $y
+}
 bus $y_inp -15.0   5.6
 bus $y_inn  -5.6  15.0
-drop fp  $y_fp
-drop fn  $y_fn
 drop inp $y_inp
 drop inn $y_inn
 

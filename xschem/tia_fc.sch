@@ -9,9 +9,9 @@ pMOS-input folded cascode} -400 -900 0 0 0.5 0.5 {}
 T {en is not used: the tail series switch needs only enb} -400 -780 0 0 0.25 0.25 {}
 T {tail 20 uA, same 1.6 um/uA at L=2 as the vbp replica} 60 -620 0 0 0.2 0.2 {}
 T {power-down series switch, 10 mV at 20 uA} 60 -470 0 0 0.2 0.2 {}
-T {LVT pair, 10 uA each, weak inversion for gm near 160 uS; body on the tail node keeps V_SG low at ss} 60 -320 0 0 0.2 0.2 {}
+T {LVT pair, 10 uA each, deep in weak inversion for gm near 195 uS and 180 um2 against flicker; body on the tail node keeps V_SG low at ss} 60 -320 0 0 0.2 0.2 {}
 T {fixed sink 4 uA, below the 5 uA cascode branch; 40 um2 for flicker} 560 120 0 0 0.2 0.2 {}
-T {CMFB sink 11 uA, 0.16 V overdrive, 48 um2 for flicker} 960 120 0 0 0.2 0.2 {}
+T {CMFB sink 12 uA, 126 um2 against flicker; the L 4 diode sets the gate, and W 18 at L 7 centres the CMFB pair on it at ff_hot, which the CM supply rejection needs} 960 120 0 0 0.2 0.2 {}
 T {nMOS cascode, 5 uA, short for a fast folding node} 560 -120 0 0 0.2 0.2 {}
 T {pMOS load about 5.6 uA; 4 um fingers follow the vbp diode's 8 um finger where 2 um ones did not} 1360 -620 0 0 0.2 0.2 {}
 T {LVT pMOS cascode, 5 uA, so vbpc clears vssa at ss cold} 1360 -370 0 0 0.2 0.2 {}
@@ -66,7 +66,7 @@ C {devices/lab_pin.sym} 20 -420 0 1 {name=l7 lab=t}
 C {devices/lab_pin.sym} 20 -450 0 1 {name=l8 lab=vdda}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -300 0 0 {name=M1
 L=0.5
-W=60
+W=360
 nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -84,7 +84,7 @@ C {devices/lab_pin.sym} 20 -270 0 1 {name=l11 lab=fp}
 C {devices/lab_pin.sym} 20 -300 0 1 {name=l12 lab=t}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 250 -300 0 0 {name=M2
 L=0.5
-W=60
+W=360
 nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -173,9 +173,9 @@ C {devices/lab_pin.sym} 730 100 0 0 {name=l30 lab=vbn}
 C {devices/lab_pin.sym} 770 130 0 1 {name=l31 lab=vssa}
 C {devices/lab_pin.sym} 770 100 0 1 {name=l32 lab=vssa}
 C {sky130_fd_pr/nfet_01v8.sym} 900 100 0 0 {name=MC1
-L=4
-W=12
-nf=4
+L=7
+W=18
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -191,9 +191,9 @@ C {devices/lab_pin.sym} 880 100 0 0 {name=l34 lab=cmfb}
 C {devices/lab_pin.sym} 920 130 0 1 {name=l35 lab=vssa}
 C {devices/lab_pin.sym} 920 100 0 1 {name=l36 lab=vssa}
 C {sky130_fd_pr/nfet_01v8.sym} 1150 100 0 0 {name=MC2
-L=4
-W=12
-nf=4
+L=7
+W=18
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
