@@ -202,8 +202,8 @@ foreach {type x1 y1 x2 y2} $rings {
     ring $type $x1 $y1 $x2 $y2
 }
 
-# The CMFB sink rows are taller than 15 um from the ring, so a strip
-# across the ring between them keeps every n-diffusion near a p-tap.
+# The CMFB sink rows leave n-diffusion more than 15 um from the ring, so a
+# p-tap strip runs across the ring between them.
 rect locali -19.2 [expr {$y_tap - 0.085}] 19.2 [expr {$y_tap + 0.085}]
 rect psc    -18.8 [expr {$y_tap - 0.085}] 18.8 [expr {$y_tap + 0.085}]
 rect psd    -19.2 [expr {$y_tap - 0.085}] 19.2 [expr {$y_tap + 0.085}]
