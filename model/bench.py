@@ -141,6 +141,7 @@ def parameter_figures(p):
         "fit_gm1_us": p.gm1_s * 1e6, "fit_g1_ns": p.g1_s * 1e9, "fit_c1_ff": p.c1_f * 1e15,
         "fit_cin_ff": p.cin_f * 1e15, "fit_pole1_mhz": p.pole1_hz * 1e-6,
         "fit_gm2_us": p.gm2_s * 1e6, "fit_g2_us": p.g2_s * 1e6, "fit_c2_ff": p.c2_f * 1e15,
+        "fit_lag_pole_mhz": p.lag_pole_hz * 1e-6, "fit_lag_zero_mhz": p.lag_zero_hz * 1e-6,
         "fit_pole2_mhz": p.pole2_hz * 1e-6, "fit_cc_pf": p.cc_f * 1e12, "fit_rz_ohm": p.rz_ohm,
         "fit_rf_kohm": p.rf_ohm * 1e-3, "fit_cf_pf": p.cf_f * 1e12,
         "fit_feedback_pole_khz": 1e-3 / (2 * math.pi * p.rf_ohm * p.cf_f),

@@ -115,12 +115,42 @@ def feedback_network(file_a, file_b, low_hz=10e3, mid_hz=1e6):
 # Stages
 # ------------------------------------------------------------------
 
+def lag_pair(freq, gm, gm_low, low_hz=30e3, high_hz=10e6, steps=6):
+    """Lag pole, zero and far pole of gm(f) / gm(0) = (1 + s/wz) / ((1 + s/wp)(1 + s/w2)).
+
+    The denominator and numerator are fitted by linear least squares on
+    H D(s) - N(s) = 0 over the band, each step weighted by 1 / |D| of the
+    step before (Sanathanan and Koerner), with s scaled to 1 MHz.
+    """
+    freq = np.real(freq)
+    band = (freq >= low_hz) & (freq <= high_hz)
+    if np.count_nonzero(band) < 6:
+        raise FitError(f"fewer than 6 sweep points from {low_hz:g} to {high_hz:g} Hz")
+    h = gm[band] / gm_low
+    s = 1j * freq[band] / 1e6
+    weight = np.ones(len(s))
+    for _ in range(steps):
+        rows = np.stack([h * s, h * s ** 2, -s], axis=1) * weight[:, None]
+        rhs = (1 - h) * weight
+        a1, a2, b1 = np.linalg.lstsq(np.vstack([rows.real, rows.imag]),
+                                     np.concatenate([rhs.real, rhs.imag]), rcond=None)[0]
+        weight = 1 / np.abs(1 + a1 * s + a2 * s ** 2)
+    discriminant = a1 ** 2 - 4 * a2
+    if not (a2 > 0 and b1 > 0 and discriminant > 0):
+        raise FitError(f"the class-AB transconductance has no real lag pair "
+                       f"(a1 = {a1:g}, a2 = {a2:g}, b1 = {b1:g})")
+    slow = (a1 - math.sqrt(discriminant)) / (2 * a2)
+    fast = (a1 + math.sqrt(discriminant)) / (2 * a2)
+    return {"lag_pole_hz": 1e6 * slow, "lag_zero_hz": 1e6 / b1, "pole2_hz": 1e6 * fast}
+
+
 def stages(file_input, file_a, file_output, low_hz=10e3, mid_hz=1e6):
     """Lumped elements of both stages from their differential admittances.
 
     Y_ai = gm1 / (1 + s/w1), Y_aa = g1 + sC1 + Y_c, Y_ao = -Y_c,
-    Y_oa = gm2 / (1 + s/w2) - Y_c, Y_oo = g2 + sC2 + Y_c, with
-    Y_c = sCc / (1 + sRzCc), so 1/Y_c = Rz + 1/(sCc).
+    Y_oa = gm2 L(s) - Y_c, Y_oo = g2 + sC2 + Y_c, with
+    Y_c = sCc / (1 + sRzCc), so 1/Y_c = Rz + 1/(sCc), and the lag pair and
+    far pole L(s) = (1 + s/wz) / ((1 + s/wp)(1 + s/w2)).
     """
     freq, y_ii, y_ai = read_columns(file_input, ["yii", "yai"])
     freq_a, y_aa, y_oa = read_columns(file_a, ["yaa", "yoa"])
@@ -137,14 +167,12 @@ def stages(file_input, file_a, file_output, low_hz=10e3, mid_hz=1e6):
     _, a_low = _at(freq_a, y_aa, low_hz)
     _, a_mid = _at(freq_a, y_aa, mid_hz)
     _, gm2 = _at(freq_a, y_oa + branch(f_low), low_hz)
-    _, gm2_mid = _at(freq_a, y_oa + branch(f_mid), mid_hz)
     _, o_low = _at(freq_o, y_oo, low_hz)
     _, o_mid = _at(freq_o, y_oo, mid_hz)
     _, i_mid = _at(freq, y_ii, mid_hz)
 
-    # a single pole from the lag of each transconductance at mid_hz
+    # a single pole from the first stage's lag at mid_hz
     lag1 = -gm1_mid.imag / gm1_mid.real
-    lag2 = -gm2_mid.imag / gm2_mid.real
     return _positive({
         "gm1_s": gm1.real,
         "pole1_hz": f_mid / lag1,
@@ -152,7 +180,7 @@ def stages(file_input, file_a, file_output, low_hz=10e3, mid_hz=1e6):
         "c1_f": (a_mid - branch(f_mid)).imag / omega,
         "cin_f": i_mid.imag / omega,
         "gm2_s": gm2.real,
-        "pole2_hz": f_mid / lag2,
+        **lag_pair(freq_a, y_oa + branch(np.real(freq_a)), gm2.real),
         "g2_s": (o_low - branch(f_low)).real,
         "c2_f": (o_mid - branch(f_mid)).imag / omega,
         "cc_f": cc,

@@ -19,9 +19,10 @@ BOLTZMANN = 1.380649e-23
 KELVIN = 273.15
 
 # i input, f first-stage current after its pole, a first-stage output,
-# z between Cc and Rz, g class-AB drive after its pole, o output
-NODES = ("i", "f", "a", "z", "g", "o")
-I, F, A, Z, G, O = range(len(NODES))
+# z between Cc and Rz, h class-AB drive after its lag pair, g the same after
+# its far pole, o output
+NODES = ("i", "f", "a", "z", "h", "g", "o")
+I, F, A, Z, H, G, O = range(len(NODES))
 
 
 @dataclass
@@ -47,7 +48,7 @@ class Parameters:
     c1_f: float
     cin_f: float
 
-    # class-AB stage: transconductance, error-amplifier pole, output conductance and
+    # class-AB stage: transconductance, its far pole, output conductance and
     # capacitance, Miller capacitor and nulling resistor
     gm2_s: float
     pole2_hz: float
@@ -60,6 +61,11 @@ class Parameters:
     rf_ohm: float
     cf_f: float
     cshunt_f: float
+
+    # lag pair of the class-AB drive (the error amplifiers' lag branch); by
+    # default a pole and zero at one frequency, which cancel
+    lag_pole_hz: float = 1e15
+    lag_zero_hz: float = 1e15
 
     temp_c: float = 27.0
 
@@ -112,9 +118,15 @@ def matrices(p):
     branch(c, A, Z, p.cc_f)
     branch(g, Z, O, 1 / p.rz_ohm)
 
-    # error-amplifier pole: v_g = v_a / (1 + s / w2)
+    # lag pair: v_h (1 + s / wp) = v_a (1 + s / wz)
+    g[H, H] = 1.0
+    g[H, A] = -1.0
+    c[H, H] = 1 / (2 * np.pi * p.lag_pole_hz)
+    c[H, A] = -1 / (2 * np.pi * p.lag_zero_hz)
+
+    # far pole: v_g = v_h / (1 + s / w2)
     g[G, G] = 1.0
-    g[G, A] = -1.0
+    g[G, H] = -1.0
     c[G, G] = 1 / (2 * np.pi * p.pole2_hz)
 
     # output falls as a rises: gm2 v_g leaves o; half the differential load per side

@@ -4,8 +4,8 @@
 # ------------------------------------------------------------------
 """Time-domain differential half circuit with the stages' measured curves.
 
-The nodes are i, a, z and o of the small-signal model, without its two
-transconductance poles. The first stage is its measured current over the
+The nodes are i, a, z and o of the small-signal model, without its
+transconductance poles and the class-AB lag pair. The first stage is its measured current over the
 input plus the fitted output conductance, and a is held inside the range
 that the class-AB sweep covers by a steep conductance beyond it. The
 class-AB stages are their differential curve over (a, o), which caps the

@@ -39,6 +39,11 @@ def typical(**changes):
     return tia.Parameters(**values)
 
 
+def lagged(**changes):
+    """The typical elements with the class-AB lag pair near its fit at tt."""
+    return replace(typical(**changes), lag_pole_hz=0.65e6, lag_zero_hz=1.1e6)
+
+
 def quadratic(p):
     """Z_T = 2 wu / (s^2 (Ci + Cf) + s (1/Rf + wu Cf) + wu / Rf) with wu = gm1 / Cc."""
     wu = p.gm1_s / p.cc_f
@@ -301,7 +306,8 @@ def admittance_files(folder, p):
     s = 2j * np.pi * FREQ
     miller = s * p.cc_f / (1 + s * p.rz_ohm * p.cc_f)
     gm1 = p.gm1_s / (1 + s / (2 * np.pi * p.pole1_hz))
-    gm2 = p.gm2_s / (1 + s / (2 * np.pi * p.pole2_hz))
+    gm2 = p.gm2_s * (1 + s / (2 * np.pi * p.lag_zero_hz)) / (
+        (1 + s / (2 * np.pi * p.lag_pole_hz)) * (1 + s / (2 * np.pi * p.pole2_hz)))
     zero = np.zeros_like(s)
     write(folder / "y_input.dat", ["yii", "yai", "yoi"], [s * p.cin_f, gm1, zero])
     write(folder / "y_a.dat", ["yia", "yaa", "yoa"], [zero, p.g1_s + s * p.c1_f + miller,
@@ -314,14 +320,30 @@ def admittance_files(folder, p):
 
 
 def test_stage_fit_recovers_a_known_network(tmp_path):
-    p = typical()
+    p = lagged()
     admittance_files(tmp_path, p)
     found = fit.stages(tmp_path / "y_input.dat", tmp_path / "y_a.dat", tmp_path / "y_output.dat")
     for name in ("gm1_s", "g1_s", "c1_f", "cin_f", "gm2_s", "g2_s", "c2_f", "cc_f", "rz_ohm"):
         assert found[name] == pytest.approx(getattr(p, name), rel=1e-3), name
     # a single pole read from its lag at 1 MHz
     assert found["pole1_hz"] == pytest.approx(p.pole1_hz, rel=1e-3)
-    assert found["pole2_hz"] == pytest.approx(p.pole2_hz, rel=2e-3)
+    # the class-AB lag pair and far pole from the band fit
+    for name in ("lag_pole_hz", "lag_zero_hz", "pole2_hz"):
+        assert found[name] == pytest.approx(getattr(p, name), rel=2e-3), name
+
+
+def test_stage_fit_refuses_a_drive_without_a_lag_pair(tmp_path):
+    admittance_files(tmp_path, typical())
+    with pytest.raises(fit.FitError, match="lag pair"):
+        fit.stages(tmp_path / "y_input.dat", tmp_path / "y_a.dat", tmp_path / "y_output.dat")
+
+
+def test_lag_pair_lowers_the_drive_between_its_pole_and_zero():
+    plain, lag = typical(), lagged()
+    drive = lambda p, f: tia.solve(p, f, tia.A)[0]
+    for freq, ratio in ((10e3, 1.0), (20e6, 0.65 / 1.1)):
+        gain = lambda p: drive(p, freq)[tia.G] / drive(p, freq)[tia.A]
+        assert abs(gain(lag) / gain(plain)) == pytest.approx(ratio, rel=0.02)
 
 
 def test_feedback_fit_recovers_a_known_network(tmp_path):
@@ -356,7 +378,7 @@ def test_group_noise_sums_its_units_and_keeps_the_rest():
     ("model_absent.dat", "cannot read"),
 ])
 def test_garbled_stage_result_fails_the_fit(tmp_path, case, reason):
-    admittance_files(tmp_path, typical())
+    admittance_files(tmp_path, lagged())
     if (CASES / case).exists():
         shutil.copy(CASES / case, tmp_path / "y_input.dat")
     else:
@@ -374,7 +396,7 @@ def test_feedback_result_without_its_frequency_fails(tmp_path):
 
 
 def test_sign_turned_result_fails_the_fit(tmp_path):
-    admittance_files(tmp_path, typical(cc_f=-6.4e-12))
+    admittance_files(tmp_path, lagged(cc_f=-6.4e-12))
     with pytest.raises(fit.FitError, match="not positive"):
         fit.stages(tmp_path / "y_input.dat", tmp_path / "y_a.dat", tmp_path / "y_output.dat")
 
@@ -494,7 +516,7 @@ def test_run_parameters_override_the_deck_default(tmp_path):
 # ------------------------------------------------------------------
 
 def test_low_gain_network_replaces_only_the_feedback(tmp_path, monkeypatch):
-    low = typical(rf_ohm=10e3)
+    low = lagged(rf_ohm=10e3)
     admittance_files(tmp_path, low)
     calls = []
 
