@@ -23,7 +23,7 @@ local loop at ss cold with low MIM; HD3 at 150 kHz keeps the full 96 kohm.
 0.8 pF left the drawn local loop about 1 degree lower at tt and ss cold.
 A bare capacitor there adds to the gate node and cost 30 degrees.} 470 -100 0 0 0.2 0.2 {}
 T {MN replica, 2 x 3 um at L=1.5, 9 um2 so Iq follows the ratio} 1490 320 0 0 0.2 0.2 {}
-T {12 x 1 um fingers, Iq 17 uA at tt, pushes 45 uA} 1940 -20 0 0 0.2 0.2 {}
+T {12 x 1 um fingers, Iq 17 uA at tt, sources the 50 uA peak of low gain at 1 Vppd} 1940 -20 0 0 0.2 0.2 {}
 T {12 x 1 um fingers, Iq 17 uA at tt} 1940 320 0 0 0.2 0.2 {}
 T {output wire, the loop break of the stability testbench} 2120 100 0 0 0.2 0.2 {}
 T {Rz 1.5 squares at a drawn width, low for the local loop} 2320 100 0 0 0.2 0.2 {}
