@@ -35,13 +35,15 @@ let cm = (v(outp) + v(outn)) / 2
 let dm = v(outp) - v(outn)
 let cm_db = db(ripple / mag(cm))
 let dm_db = db(ripple / mag(dm))
-meas ac psrr_cm_db find cm_db at=10k
-meas ac psrr_dm_db find dm_db at=10k
-meas ac psrr_cm_1m_db find cm_db at=1meg
-meas ac psrr_dm_1m_db find dm_db at=1meg
-echo "psrr_cm_db = $&psrr_cm_db"
-echo "psrr_dm_db = $&psrr_dm_db"
-echo "psrr_cm_1m_db = $&psrr_cm_1m_db"
-echo "psrr_dm_1m_db = $&psrr_dm_1m_db"
+
+* meas prints its own result line, so its names differ from the figures'
+meas ac cm10k find cm_db at=10k
+meas ac dm10k find dm_db at=10k
+meas ac cm1m find cm_db at=1meg
+meas ac dm1m find dm_db at=1meg
+echo "psrr_cm_db = $&cm10k"
+echo "psrr_dm_db = $&dm10k"
+echo "psrr_cm_1m_db = $&cm1m"
+echo "psrr_dm_1m_db = $&dm1m"
 .endc
 .end
