@@ -35,7 +35,7 @@ CORNERS = ["tt", "ss_cold", "ff_hot"]
 # low-gain mode, as the rows' at = {gain_lo = 1}
 LOW_GAIN = ("gain_lo", 1.0)
 
-# folder: (bench, corner, mismatch samples, parameter set by --at or None)
+# folder: (bench, corner, mismatch samples, the row parameter of its runs or None)
 RUNS = {
     "ac_tt":         ("ac", "tt", 0, None),
     "ac_ss_cold":    ("ac", "ss_cold", 0, None),
@@ -62,14 +62,24 @@ class PlotError(Exception):
     pass
 
 
+def output_folder(folder):
+    """Output folder that holds a run. A bench run at a corner also runs its rows
+    with their own parameters, so those share the plain run's folder."""
+    bench, corner, _, at = RUNS[folder]
+    if not at:
+        return folder
+    plain = f"{bench}_{corner}"
+    if RUNS.get(plain, (None, None, None, at))[3] is not None:
+        raise PlotError(f"run {folder} has no plain run {plain} to come from")
+    return plain
+
+
 def command(folder, runs_root):
-    bench, corner, samples, at = RUNS[folder]
+    bench, corner, samples, _ = RUNS[folder]
     words = ["signoff", "sim", CONFIG, bench, "--corner", corner, "-j", "2",
-             "--out", str(Path(runs_root) / folder)]
+             "--out", str(Path(runs_root) / output_folder(folder))]
     if samples:
         words[6:6] = ["--samples", str(samples)]
-    if at:
-        words[6:6] = ["--at", f"{at[0]}={at[1]:g}"]
     return " ".join(words)
 
 
@@ -86,7 +96,7 @@ def run_name(folder):
 def run_folders(runs_root, folder, commit):
     """The bench's run folders in an output folder, checked for command, commit and source."""
     bench, corner, samples, _ = RUNS[folder]
-    root = Path(runs_root) / folder
+    root = Path(runs_root) / output_folder(folder)
     try:
         stamp = (root / STAMP).read_text().splitlines()
     except OSError:
@@ -436,7 +446,8 @@ def write_manifest(path, runs_root, commit, made):
     ]
     for png, (folders, where) in made.items():
         lines += [f"   * - ``{png}``", f"     - {where}",
-                  "     - " + ", ".join(f"``{command(folder, runs_root)}``" for folder in folders),
+                  "     - " + ", ".join(f"``{text}``" for text in dict.fromkeys(
+                      command(folder, runs_root) for folder in folders)),
                   f"     - {commit}"]
     lines.append("")
     Path(path).write_text("\n".join(lines))
@@ -448,7 +459,7 @@ def write_manifest(path, runs_root, commit, made):
 
 def simulate(runs_root):
     commit = sources.commit()
-    for folder in RUNS:
+    for folder in dict.fromkeys(output_folder(name) for name in RUNS):
         root = Path(runs_root) / folder
         shutil.rmtree(root, ignore_errors=True)
         text = command(folder, runs_root)
