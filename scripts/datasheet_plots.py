@@ -86,7 +86,7 @@ def command(folder, runs_root):
 def run_name(folder):
     """Sign-off's folder of one run: the corner, then any parameter and its value."""
     _, corner, _, at = RUNS[folder]
-    return f"{corner}_{at[0]}_{float(at[1])}" if at else corner
+    return f"{corner}_{at[0]}_{at[1]:g}" if at else corner
 
 
 # ------------------------------------------------------------------

@@ -486,7 +486,7 @@ about  = "transimpedance at 10 kHz, low gain"
 AT_VALUES = {"tt": 86.02, "ss_cold": 86.83, "ff_hot": 84.99}
 
 
-def at_row_case(tmp_path, where="{corner} gain_lo=1.0"):
+def at_row_case(tmp_path, where="{corner} gain_lo=1"):
     config = tmp_path / "config.toml"
     config.write_text(Path(CONFIG).read_text() + AT_ROW)
     values = (CASES / "datasheet_values.csv").read_text() + "".join(
@@ -494,7 +494,7 @@ def at_row_case(tmp_path, where="{corner} gain_lo=1.0"):
         for corner, value in AT_VALUES.items())
     root = sign_off_folder(tmp_path / "run", values)
     for corner in AT_VALUES:
-        run_folder(root / "spec" / "ac" / f"{corner}_gain_lo_1.0")
+        run_folder(root / "spec" / "ac" / f"{corner}_gain_lo_1")
     return config, root
 
 
@@ -514,7 +514,7 @@ def test_row_with_settings_needs_them_in_where(tmp_path):
 
 def test_row_with_settings_needs_its_run_folder(tmp_path):
     config, root = at_row_case(tmp_path)
-    shutil.rmtree(root / "spec" / "ac" / "tt_gain_lo_1.0")
+    shutil.rmtree(root / "spec" / "ac" / "tt_gain_lo_1")
     with pytest.raises(tables.TableError, match="no run folder of ac at tt"):
         tables.build(str(config), [("run", str(root), False)], False, [])
 
@@ -541,7 +541,7 @@ def plot_runs(root):
         run = root / f"ac_{corner}" / "spec" / "ac" / corner
         ac_curve(run / "ac.dat", pole)
         (run / "command.log").write_text(f"tz_10k_dbohm = 98.06\nbw_hz = {pole}\n")
-        run = root / f"ac_{corner}" / "spec" / "ac" / f"{corner}_gain_lo_1.0"
+        run = root / f"ac_{corner}" / "spec" / "ac" / f"{corner}_gain_lo_1"
         ac_curve(run / "ac.dat", 4 * pole)
         (run / "command.log").write_text(f"tz_10k_dbohm = 86.04\nbw_hz = {4 * pole}\n")
     run = root / "noise_tt" / "spec" / "noise" / "tt"
@@ -596,7 +596,7 @@ def test_plot_step_fails_before_drawing(tmp_path, damage):
     elif damage == "sample":
         shutil.rmtree(root / "offset_tt" / "spec" / "offset" / "tt_sample_17")
     elif damage == "missing low gain":
-        (root / "ac_ss_cold" / "spec" / "ac" / "ss_cold_gain_lo_1.0" / "ac.dat").unlink()
+        (root / "ac_ss_cold" / "spec" / "ac" / "ss_cold_gain_lo_1" / "ac.dat").unlink()
     elif damage == "stamp":
         stamp = root / "ac_tt" / plots.STAMP
         stamp.write_text(stamp.read_text().splitlines()[0] + "\n0000000\n")
