@@ -17,6 +17,15 @@ the first landing, and were not run again after the core was redesigned and
 drawn, because they need the decks edited by hand. No bench missed a row at
 any crossing, so no new row was added. The tightest figure is the class-AB
 stage's open-loop HD3 at fast, hot and 1.62 V, 0.7 dB inside its row.
+None of these five crossings was run again after the later resizes of the
+core (the class-AB lag branch and error-amplifier resistors, the input pair
+and the CMFB sinks), so their figures describe the core as it was first
+drawn.
+
+The crossing of the resistors against the MIM capacitors is not among these
+runs. It is the sign-off bench ``stability_crossed``, added with the
+class-AB lag branch (design review, DR17), and its rows are judged in every
+sign-off run (section 3).
 
 1. Runs
 =======
@@ -108,3 +117,33 @@ schematic. The stage HD3 is always taken on the class-AB schematic.
      - not run
      - not run
      - not run
+
+3. Resistors and capacitors crossed
+===================================
+
+The kit's corner library ties the resistor and capacitor corners together,
+and so do sign-off's corners. The bench ``stability_crossed`` runs the
+stability deck at ss_cold with the resistors high and the MIM capacitors
+low, and at ff_hot with the resistors low and the capacitors high. It
+rewrites sign-off's corner header with ``scripts/crossed.py``, which swaps
+the rescap section and the resistor and capacitor parameter files that the
+continuous models read (design note 27). The figures below come from the
+sign-off run ``signoff run signoff/tia.toml`` of commit ac74244 (extracted core, bias block and feedback networks
+from their schematics), where the rows hold at least 50 degrees of phase
+margin and 10 dB of gain margin.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Passives
+     - DM / CM PM (deg)
+     - DM / CM GM (dB)
+   * - ss_cold
+     - res high, cap low
+     - 57.0 / 68.2
+     - 15.0 / 17.1
+   * - ff_hot
+     - res low, cap high
+     - 62.7 / 75.8
+     - 13.5 / 23.8

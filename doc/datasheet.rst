@@ -14,16 +14,19 @@ gainwake-tia is a fully differential transimpedance amplifier for the I or Q
 baseband path of a mixer-first wake-up receiver on SKY130. It takes the
 differential current of a passive mixer at two virtual-ground inputs and
 gives 80 kohm (98 dBohm) of transimpedance with more than 250 kHz of
-bandwidth, from 219 uW at 1.8 V. Between listening windows it drops to
-leakage, and a 2 MHz sequencer wakes it up on `enable` and raises `ready`
-once the output is valid. It is delivered as a hard macro built from 1.8 V
+bandwidth, from 216 uW at 1.8 V. A second setting, chosen by `gain_lo`,
+gives 20 kohm (86 dBohm) for strong signals. Between listening windows it
+drops to leakage, and a 2 MHz sequencer wakes it up on `enable` and raises
+`ready` once the output is valid. It is delivered as a hard macro built from 1.8 V
 devices for 1.62 to 1.98 V and -40 to 85 C.
 
 The amplifier is a two-stage Miller design. A pMOS-input folded cascode
 drives a class-AB common-source output stage on each side. In that stage two
 error amplifiers drive the output devices, set their quiescent current by a
 replica ratio, keep the idle device conducting while the other pushes and
-lower the output resistance by their loop gain. Miller compensation uses a
+lower the output resistance by their loop gain. A lag branch across each
+error-amplifier resistor lowers that gain above about 1.3 MHz, for the
+margin of the stage's local loop. Miller compensation uses a
 MIM capacitor with a nulling resistor. Resistive averaging common-mode
 feedback holds both outputs at `vcm`, and each side closes its loop through
 40 kohm of res_high_po in parallel with 10 pF of cap_mim_m3_1.
@@ -33,7 +36,7 @@ amplifier core as sign-off extracts it from the drawn layout (capacitance
 only), simulated with the bias block and the feedback networks from their
 schematics. Schematic means the xschem cells throughout. Model means the
 behavioural model of ``model/``, fitted at the same corner to block runs of
-the same netlists. The runs are listed in section 13.
+the same netlists. The runs are listed in section 15.
 
 2. Block diagram
 ================
@@ -42,7 +45,7 @@ The macro holds five analog blocks and the sequencer, wired as below.
 
 ::
 
-              +---------------- tia_fbnet (40k || 10p) ----------------+
+              +---- tia_fbnet (40k || 10p; gain_lo: 13.3k || 10p) -----+
     inp --+---|---------------------------------------------------------|--+
           |   |   +--------+  ap  +-------------+                       |  |
           +------>| tia_fc |----->| tia_classab |--+--------------------+--+--> outp
@@ -55,10 +58,13 @@ The macro holds five analog blocks and the sequencer, wired as below.
     ibias --> tia_bias --> gate references, en/enb, hold/holdb
     clk, rst_n, enable --> buffers --> tia_seq --> buffers --> bias_en, startup --> tia_bias
                                                            --> ready
+    gain_lo --> buf_1 --> and2_1 with bias_en --> switch gates of both tia_fbnet
 
 The sequencer's pins and outputs pass through the kit's standard cells
 (sky130_fd_sc_hd clkbuf_1, buf_1 and buf_2 on `vccd`), so that the edges
-that reach the bias block and the `ready` pin come from transistors.
+that reach the bias block and the `ready` pin come from transistors. The
+`gain_lo` pin passes through a buf_1 and an and2_1 with `bias_en`, so the
+gain switches are off whenever the bias is.
 
 3. Pins
 =======
@@ -111,6 +117,11 @@ The macro has the pins below. Both supplies share the 1.62 to 1.98 V range.
      - digital input
      - vccd
      - listen request, asynchronous, active high
+   * - gain_lo
+     - digital input
+     - vccd
+     - low-gain mode (20 kohm) when high, default 80 kohm when low;
+       may change while listening (section 6)
    * - ready
      - digital output
      - vccd
@@ -202,29 +213,29 @@ corners, which is generated from the same run.
      - dBohm
      - extracted layout
    * - -3 dB bandwidth
-     - 351
+     - 350
      - 446
-     - 598
+     - 606
      - >= 250
      - kHz
      - extracted layout
    * - Input current noise at 100 kHz
-     - 0.59
-     - 0.70
-     - 0.82
+     - 0.48
+     - 0.57
+     - 0.68
      - <= 1
      - pA/rtHz
      - extracted layout
    * - THD at 1 Vppd, 50 kHz
-     - -87.2
-     - -80.0
-     - -67.3
+     - -96.8
+     - -90.4
+     - -80.3
      - <= -46
      - dB
      - extracted layout
    * - Active power
      -
-     - 219.3
+     - 216.3
      -
      - <= 250
      - uW
@@ -237,56 +248,56 @@ corners, which is generated from the same run.
      - dBohm
      - extracted layout
    * - Differential phase margin
-     - 52.6
-     - 61.6
-     - 68.4
+     - 57.8
+     - 62.4
+     - 62.4
      - >= 50
      - deg
      - extracted layout
    * - Common-mode phase margin
-     - 59.1
-     - 66.4
-     - 71.2
+     - 69.3
+     - 73.2
+     - 75.0
      - >= 50
      - deg
      - extracted layout
    * - Differential gain margin
-     - 12.9
-     - 16.6
-     - 17.2
+     - 13.8
+     - 14.4
+     - 15.2
      - >= 10
      - dB
      - extracted layout
    * - Common-mode gain margin
-     - 13.9
-     - 17.2
-     - 20.1
+     - 17.6
+     - 20.7
+     - 23.2
      - >= 10
      - dB
      - extracted layout
    * - Common-mode phase margin, loop broken on the cmfb net
-     - 63.0
-     - 68.1
-     - 73.1
+     - 54.2
+     - 57.8
+     - 61.8
      - >= 50
      - deg
      - schematic
    * - Open-loop HD3 of one output stage at 33 uA peak
-     - -46.2
-     - -38.5
-     - -33.5
+     - -49.4
+     - -43.9
+     - -38.0
      - <= -32
      - dB
      - schematic
    * - Smallest V_DS - V_DSAT of the devices that must saturate
-     - 59.8
-     - 77.9
-     - 77.9
+     - 56.7
+     - 73.1
+     - 73.1
      - >= 50
      - mV
      - extracted layout
 
-The stretch row for THD (-55 dB) is met at every corner, with -67.3 dB at
+The stretch row for THD (-55 dB) is met at every corner, with -80.3 dB at
 ff_hot as its worst value. The phase and gain margins come from loop breaks
 at the output wire of each class-AB stage and at the core's inputs, and the
 worst margin of each mode is given. The cmfb net lies inside the drawn core,
@@ -295,8 +306,8 @@ HD3 of one output stage are simulated on the schematic cells.
 
 .. figure:: figures/transimpedance.png
 
-   Differential transimpedance at the three corners, extracted layout
-   (run R3).
+   Differential transimpedance at the three corners in both gain modes,
+   extracted layout (run R3).
 
 .. figure:: figures/input_noise.png
 
@@ -307,7 +318,204 @@ HD3 of one output stage are simulated on the schematic cells.
 
    Output spectrum at 1 Vppd and 50 kHz at tt, extracted layout (run R3).
 
-6. Wake-up timing
+The supply rejection is the ratio of 10 mV of ripple on vdda to the
+ripple that reaches the common-mode and the differential output, with no
+input signal (run R1). The bench's reference current comes from a mirror on
+vdda and moves with the ripple, as a reference that the chip makes from
+vdda would. A matched circuit has no differential output from the ripple,
+so that figure comes from 30 mismatch samples at each corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 9 9 9 12 9 18
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+     - Limit
+     - Unit
+     - Source
+   * - Common-mode rejection of vdda at 10 kHz
+     - 29.0
+     - 31.2
+     - 40.5
+     - >= 20
+     - dB
+     - extracted layout
+   * - Common-mode rejection of vdda at 1 MHz
+     - 13.4
+     - 16.5
+     - 18.7
+     - none
+     - dB
+     - extracted layout
+   * - Differential rejection of vdda at 10 kHz, 30 samples
+     - 52.7
+     - 66.4
+     - 100.9
+     - >= 40
+     - dB
+     - extracted layout
+   * - Differential rejection of vdda at 1 MHz, 30 samples
+     - 35.8
+     -
+     - 71.8
+     - none
+     - dB
+     - extracted layout
+
+6. Low-gain mode
+================
+
+With `gain_lo` high, an nMOS switch (nfet_01v8_lvt, 20 um, 57 ohm at tt)
+at the input end of each feedback network puts 13.33 kohm of res_high_po in
+parallel with the 40 kohm, for 20 kohm (86 dBohm) differential, and 10 pF
+of cap_mim_m3_1 in parallel with the 10 pF feedback capacitor. The added
+capacitor keeps the feedback network's pole and zero below the loop
+crossover, where they would otherwise take phase margin. The pin may change
+while the amplifier listens. In power-down the
+switch gates are low whatever the pin. The figures below come from the
+same benches as section 5, run with `gain_lo` high in run R1. The low-gain
+rows are the project's own, since the specification holds only the
+default mode.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 9 9 9 12 9 18
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+     - Limit
+     - Unit
+     - Source
+   * - Differential transimpedance at 10 kHz
+     - 84.99
+     - 86.02
+     - 86.84
+     - 83 to 88
+     - dBohm
+     - extracted layout
+   * - -3 dB bandwidth
+     - 733
+     - 1004
+     - 1760
+     - >= 250
+     - kHz
+     - extracted layout
+   * - Peaking above the 10 kHz gain
+     - 0
+     - 0
+     - 0
+     - <= 1
+     - dB
+     - extracted layout
+   * - Input current noise at 100 kHz
+     - 1.26
+     - 1.55
+     - 1.93
+     - <= 2
+     - pA/rtHz
+     - extracted layout
+   * - THD at 1 Vppd, 50 kHz
+     - -92.0
+     - -84.5
+     - -68.1
+     - <= -46
+     - dB
+     - extracted layout
+   * - Differential phase margin
+     - 51.0
+     - 54.8
+     - 54.8
+     - >= 50
+     - deg
+     - extracted layout
+   * - Common-mode phase margin
+     - 72.5
+     - 75.2
+     - 75.3
+     - >= 50
+     - deg
+     - extracted layout
+   * - Differential gain margin
+     - 10.9
+     - 11.9
+     - 13.0
+     - >= 10
+     - dB
+     - extracted layout
+   * - Common-mode gain margin
+     - 19.9
+     - 23.0
+     - 25.5
+     - >= 10
+     - dB
+     - extracted layout
+   * - Settling to 1 % after `gain_lo` rises, 5 uA input
+     - 0.43
+     - 0.67
+     - 0.94
+     - <= 10
+     - us
+     - extracted layout
+   * - Settling to 1 % after `gain_lo` falls, 5 uA input
+     - 1.20
+     - 1.61
+     - 2.03
+     - <= 10
+     - us
+     - extracted layout
+   * - Model bandwidth against the circuit
+     - 0.13
+     - 0.13
+     - 0.24
+     - <= 10
+     - %
+     - model and extracted layout
+
+Every low-gain row is met at every corner. The differential margins at
+ff_hot are the closest to their limits, 1.0 degree and 0.9 dB inside them.
+
+The gain-change bench drives the macro through its own wake-up with a
+5 uA differential input, raises `gain_lo` at 15 us, once the output has
+settled, and lowers it at 30 us. Each change is timed from the pin's edge
+until the differential output stays within 1 % of its new final value.
+
+7. Input range
+==============
+
+The input range is the largest 50 kHz differential input current, in peak
+amplitude, for which the THD stays at or below -46 dB and the gain within
+1 % of its small-signal value, at that level and every level below it. The
+drive is swept in 1 dB steps, so each figure is a step of the sweep and not
+an interpolation. The figures come from run R5, on the extracted layout,
+and are recorded in the gainwake-tia input range records with the limit of
+each test.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Gain mode
+     - tt (uA peak)
+     - ss_cold (uA peak)
+     - ff_hot (uA peak)
+   * - 80 kohm, `gain_lo` low
+     - 12.6
+     - 12.9
+     - 12.5
+   * - 20 kohm, `gain_lo` high
+     - 44.6
+     - 45.6
+     - 35.5
+
+The THD limit sets the range in both modes at every corner, before the
+gain limit. The output at the range is 1.78 to 2.24 Vppd in the default
+mode and 1.26 to 2.00 Vppd in the low-gain mode, the least at ff_hot.
+
+8. Wake-up timing
 =================
 
 `enable` passes a two-flop synchroniser, after which `bias_en` and
@@ -342,15 +550,15 @@ ahead of a clock edge.
      - us
      - RTL (4 to 5 cycles)
    * - Differential output within 1 % of its final value
-     - 3.87
-     - 4.31
-     - 4.58
+     - 4.03
+     - 4.44
+     - 4.78
      - us
      - extracted layout
    * - Same, over 30 mismatch samples at ss_cold
-     - 4.57
+     - 4.70
      -
-     - 4.66
+     - 4.85
      - us
      - extracted layout
    * - `ready` rises
@@ -366,16 +574,16 @@ ahead of a clock edge.
      - us
      - RTL (16 to 17 cycles)
    * - `ready` after the settled output
-     - 3.67
-     - 3.94
-     - 4.38
+     - 3.47
+     - 3.81
+     - 4.23
      - us
      - extracted layout
 
 The limit of the specification is 10 us for both the settled output and
 `ready`, with `ready` never ahead of the settled output. A wake-up with both
-outputs and inputs starting at vdda settles within 4.38 us, and one whose
-`enable` is dropped 2 us in and raised again within 4.58 us of the second
+outputs and inputs starting at vdda settles within 4.64 us, and one whose
+`enable` is dropped 2 us in and raised again within 4.76 us of the second
 edge (run R1). `enable` low or `rst_n` low clears every register at once,
 with or without a clock, and `ready`, `bias_en` and `startup` fall within a
 few nanoseconds. The clock may stop while `enable` is low.
@@ -385,7 +593,7 @@ few nanoseconds. The clock may stop while `enable` is low.
    Wake-up at tt with a 5 uA input: `enable`, `ready` and the differential
    output, extracted layout (run R3).
 
-7. Power-down
+9. Power-down
 =============
 
 With `enable` low and the clock stopped, the supplies draw the currents
@@ -405,23 +613,25 @@ in run R1.
      - nA
      - extracted layout
    * - vccd, no limit
-     - 0.72
+     - 0.87
      - nA
      - extracted layout
 
-The vccd figure is the subthreshold leakage of the six standard cells. The
+The vccd figure is the subthreshold leakage of the eight standard cells. The
 kit's own cell netlists carry no junction areas, so their junction leakage
 is not included. In power-down every bias gate is pulled to its off rail,
 the reference branch is opened, and no current enters `ibias`.
 
-8. Mismatch
-===========
+10. Mismatch
+============
 
 Mismatch is simulated with the kit's statistical models and fixed seeds, on
 30 samples at each corner (run R1). The quiescent current of the four
 class-AB output devices stays inside 6 to 24 uA in every sample, and the
 untrimmed output offset meets the stretch row of 10 mV (3 sigma) at every
-corner. No trim exists.
+corner. No trim exists. The loop margins are drawn with mismatch at ss_cold,
+the corner with the least margin, where both stay above 50 degrees in every
+sample.
 
 .. list-table::
    :header-rows: 1
@@ -433,15 +643,25 @@ corner. No trim exists.
      - ff_hot
      - Unit
    * - Output-device Iq, least and greatest
-     - 13.1 to 19.2
-     - 10.7 to 17.8
-     - 15.0 to 20.9
+     - 13.1 to 21.2
+     - 10.8 to 21.1
+     - 15.1 to 21.9
      - uA
    * - Output offset, mean less and plus 3 sigma
-     - -7.86 to 7.34
-     - -7.96 to 7.44
-     - -7.83 to 7.31
+     - -3.64 to 3.49
+     - -3.66 to 3.46
+     - -3.70 to 3.58
      - mV
+   * - Differential phase margin, least and greatest
+     -
+     - 56.0 to 59.6
+     -
+     - deg
+   * - Common-mode phase margin, least and greatest
+     -
+     - 65.7 to 72.4
+     -
+     - deg
 
 A second seed and 100 samples at ss_cold are recorded in the gainwake-tia
 mismatch records (Iq 10.7 to 19.5 uA over 100 samples).
@@ -454,16 +674,17 @@ mismatch records (Iq 10.7 to 19.5 uA over 100 samples).
 
    Output offset over 30 samples at tt, extracted layout (run R3).
 
-9. Behavioural model
-====================
+11. Behavioural model
+=====================
 
 The model is the differential half circuit of the amplifier, written as
 nodal equations: the first stage's transconductance, output conductance and
-capacitance, the class-AB stage's transconductance, Cc and Rz, the feedback
-network and the bench loads. Its elements, its noise currents and the
-stages' large-signal curves are fitted at each corner to block runs of the
-same netlists, and it is compared in the same run with the closed-loop TIA
-on transistors (run R1).
+capacitance, the class-AB stage's transconductance with the lag pair of its
+error amplifiers and a far pole, Cc and Rz, the feedback network and the
+bench loads. Its elements, its noise currents and the stages' large-signal
+curves are fitted at each corner to block runs of the same netlists, the
+feedback network once in each gain mode, and it is compared in the same run
+with the closed-loop TIA on transistors (run R1).
 
 .. list-table::
    :header-rows: 1
@@ -477,44 +698,76 @@ on transistors (run R1).
      - ff_hot model
      - ff_hot circuit
    * - -3 dB bandwidth (kHz)
-     - 446.0
-     - 445.9
-     - 351.0
-     - 350.9
-     - 598.2
-     - 598.1
+     - 445.6
+     - 445.5
+     - 349.9
+     - 349.9
+     - 606.1
+     - 606.0
    * - Bandwidth error (%), limit 10
-     - 0.019
+     - 0.011
      -
-     - 0.013
+     - 0.009
      -
-     - 0.023
+     - 0.008
+     -
+   * - Transimpedance at 2 MHz (dBohm)
+     - 83.83
+     - 83.84
+     - 82.53
+     - 82.54
+     - 85.16
+     - 85.17
+   * - Transimpedance error at 2 MHz (%), limit 10
+     - 0.13
+     -
+     - 0.11
+     -
+     - 0.14
+     -
+   * - Low-gain -3 dB bandwidth (kHz)
+     - 1005
+     - 1004
+     - 734
+     - 733
+     - 1756
+     - 1760
+   * - Low-gain bandwidth error (%), limit 10
+     - 0.13
+     -
+     - 0.24
+     -
+     - 0.20
      -
    * - Noise at 100 kHz (pA/rtHz)
-     - 0.696
-     - 0.696
-     - 0.591
-     - 0.591
-     - 0.816
-     - 0.816
+     - 0.573
+     - 0.573
+     - 0.479
+     - 0.479
+     - 0.683
+     - 0.683
    * - THD at 1 Vppd, 50 kHz (dB)
-     - -81.1
-     - -80.0
-     - -87.9
-     - -87.2
-     - -70.8
-     - -67.3
+     - -90.8
+     - -90.4
+     - -97.3
+     - -96.8
+     - -81.5
+     - -80.3
 
-The circuit columns come from the extracted layout. The model's THD is 0.7
-to 3.5 dB lower than the circuit's. The model takes the common mode as held,
-so it has no even-order products or common-mode shifts.
+The circuit columns come from the extracted layout. The transimpedance error
+at 2 MHz is the relative difference of the two magnitudes. There the
+amplifier's own gain sets the transimpedance, so a model with
+half the fitted gm1 or gm2 misses the row (design note 24). The model's THD
+is 0.4 to 1.1 dB lower than the circuit's. The model takes the common mode
+as held, so it has no even-order products or common-mode shifts. The fitted
+lag pair lies at 0.54 to 0.79 MHz (pole) and 0.93 to 1.38 MHz (zero).
 
 Out-of-band blockers were swept on the model fitted at tt, from 0.5 to
 20 MHz and from 1 to 100 uA of differential current (run R4). The in-band
-gain moves by less than 1 dB except for blockers of 70 uA or more at 0.5 and
-0.7 MHz and 100 uA at 1 MHz, where the output clips. One case on
-transistors, a 20 uA blocker at 1 MHz, changed the in-band gain by 0.27 dB
-against 0.20 dB in the model. The sweeps, the intermodulation of two
+gain moves by less than 1 dB except for blockers of 50 uA or more at
+0.5 MHz, 70 uA or more at 0.7 MHz and 100 uA at 1 MHz, where the output
+clips. One case on transistors, a 20 uA blocker at 1 MHz, changed the
+in-band gain by 0.50 dB against 0.23 dB in the model. The sweeps, the intermodulation of two
 blockers and the linearity over output level are recorded in the
 gainwake-tia blocker records. Those records are too long for CI and come
 from the model.
@@ -524,7 +777,7 @@ from the model.
    In-band gain change, blocker output and third-order intermodulation of
    the model at tt (run R4).
 
-10. Sequencer logic
+12. Sequencer logic
 ===================
 
 The sequencer is ``rtl/tia_seq.sv``. A self-checking testbench runs it in
@@ -567,29 +820,31 @@ nearest are used. The results of run R1 follow.
      - 0
      - routed layout
 
-11. Layout and area
+13. Layout and area
 ===================
 
 The amplifier core (folded cascode, both class-AB stages and the CMFB) is
-drawn in Magic from the kit's device generators, with a common-centroid
-input pair. It measures 330.4 x 163.9 um (54,151 um^2), has zero DRC errors
-and matches its schematic in LVS with 80 devices and 18 ports (run R2). The
-bias block and the feedback networks are not drawn in this release, so
-their area is not included.
+drawn in Magic from the kit's device generators. The input pair, the
+folding sinks and the pMOS loads are placed common-centroid with end
+dummies. The core measures 330.4 x 208.7 um (68,967 um^2), has zero DRC
+errors and matches its schematic in LVS with 88 devices and 18 ports
+(run R2). The bias block and the feedback networks, the low-gain switch and
+its components included, are not drawn in this release, so their area is
+not included.
 
 .. figure:: tia_core_layout.png
 
    Drawn amplifier core, from the GDS that sign-off writes when it extracts
-   the core (``make layout-picture``).
+   the core (``make layout-picture`` at commit 1c3aa54).
 
-12. Limits out of reach
+14. Limits out of reach
 =======================
 
-Every row of the specification and every project row is met at every
-corner it is held at, including both stretch rows. No limit is out of
-reach.
+Every row of the specification and every project row, the low-gain rows
+included, is met at every corner it is held at, including both stretch
+rows. No limit is out of reach.
 
-13. Runs
+15. Runs
 ========
 
 The figures of this datasheet come from the runs below.
@@ -603,15 +858,20 @@ The figures of this datasheet come from the runs below.
      - Commit and contents
    * - R1
      - ``signoff run signoff/tia.toml``
-     - f0e9465: every row at every corner, extracted core, with the model,
-       the sequencer's testbench and the flow
+     - ac74244: every row at every corner in both gain modes, extracted
+       core, with the model, the sequencer's testbench, the flow and the
+       planted faults
    * - R2
      - ``signoff run signoff/core.toml``
-     - f0e9465: DRC, LVS, area and bandwidth of the drawn core
+     - 1c3aa54: DRC, LVS, area and bandwidth of the drawn core, which has
+       not changed since
    * - R3
      - ``make datasheet-plots``
-     - c5385fc: the plots of sections 5, 6 and 8, listed in the
+     - 3ff4bf9: the plots of sections 5, 8 and 10, listed in the
        gainwake-tia datasheet figures
    * - R4
      - ``make blocker-sweeps``
-     - a0431b8: the blocker records and their plot
+     - 3ff4bf9: the blocker records and their plot
+   * - R5
+     - ``make input-range``
+     - 1c3aa54: the input range records of section 7

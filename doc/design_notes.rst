@@ -422,3 +422,162 @@ The input-range deck first saved the drive as the current vector of its
 sine source, which ngspice reports as the source's DC value (zero) through
 a transient. The deck writes the drive amplitude as a constant column
 instead.
+
+31. Low-gain loop margin lost at ff, 85 C
+==========================================
+
+At commit 3099a6a, with the lag branch, the redrawn mirrors and the
+low-gain mode merged, the low-gain differential phase margin at ff, 85 C
+was 48.2 degrees and the peaking 1.19 dB, against rows of 50 degrees and
+1 dB (``signoff sim signoff/tia.toml ac stability --corner ff_hot --at
+gain_lo=1``, extracted core). The low-gain branch alone had measured
+53.9 degrees and 0.60 dB before the merge. With 10 kohm a side and only the
+10 pF feedback capacitor, the feedback network's pole (10 kohm against the
+feedback and input capacitance, near 0.8 MHz) and zero (10 kohm against
+10 pF, 1.6 MHz) sit just under the loop crossover. A hand estimate of the
+feedback factor at 2 MHz gives about 17 degrees of lag, against about
+5 degrees in the default mode. The fix is a 10 pF capacitor in parallel with the 13.33 kohm, switched
+with it, which moves the pair to 0.5 and 0.8 MHz. The same runs with 5, 10
+and 20 pF gave 53.6, 55.9 and 55.9 degrees, gain margins of 13.7, 12.8 and
+11.7 dB and peaking of 0.004, 0 and 0 dB. 10 pF was kept. The low-gain
+bandwidth is then 0.74 to 1.67 MHz over the corners.
+
+32. Low-gain clipping at ff, 85 C
+==================================
+
+At 1 Vppd in low gain each output sinks or sources about 50 uA, 25 uA into
+the load and the rest into 8.9 kohm of feedback at ff, 85 C. At commit
+3099a6a the fundamental reached only 0.96 Vppd there, with a THD near
+-21 dB (``signoff sim signoff/tia.toml thd --corner ff_hot --at
+gain_lo=1``, extracted core). The MN gate cannot rise above its replica's
+gate plus half the error-amplifier tail times RN, 0.56 V + 2 uA x 80 kohm =
+0.72 V on the schematic, and the error amplifier already rests about 75 mV
+above the replica to set Iq. Sinking 50 uA at 0.35 V needs about 0.74 V, so
+the sinking side's folded-cascode output railed and the inputs left the
+virtual ground. Replacing the gain switch by 50 ohm gave the same clipping,
+and a low gain raised to 87.0 dBohm gave -24.5 dB. A longer RN alone raised
+the ceiling but moved Iq, adding 3.7 to 11.4 uA of supply current at ff for
+100 to 160 kohm.
+
+RP and RN were lengthened together, so that both error amplifiers keep
+equal gains and Iq stays put, and the lag branch of note 25 was resized to
+keep the error-amplifier gain above its zero near 1.2. Three drawn sizes
+were extracted and run:
+
+.. list-table::
+   :header-rows: 1
+
+   * - RP, RN / lag branch
+     - THD, low gain, ff (dB)
+     - Default DM phase margin, ss (deg)
+     - Headroom, ff (mV)
+   * - 80 / 200 kohm, 0.5 pF (before)
+     - no value (0.96 Vppd)
+     - 60.8
+     - 63.9
+   * - 99 / 132 kohm, 0.8 pF
+     - -68.8
+     - 59.7
+     - not run
+   * - 96 / 128 kohm, 1 pF (kept)
+     - -66.6
+     - 60.7
+     - 56.7
+   * - 108 / 144 kohm, 0.65 pF
+     - -74.5
+     - 57.2
+     - 53.4
+
+The longest resistors also lifted the low-gain margin at ff, but cost
+3.5 degrees of local-loop margin at ss, -40 C and most of the headroom. The
+switched capacitor of note 31 holds the low-gain margin, so the middle size
+was kept. The headroom figure of 56.7 mV comes from a scratch rerun of the
+extracted attempt, the others from ``signoff sim``.
+
+33. Low-gain input noise above 2 pA/rtHz
+=========================================
+
+At commit 3099a6a the low-gain input noise at 100 kHz was 2.06 pA/rtHz at
+tt and 2.49 at ff, 85 C, against a row of 2 (``signoff sim
+signoff/tia.toml noise --at gain_lo=1``, extracted core). The feedback
+networks give only 0.91 pA/rtHz at tt. The rest is the amplifier's
+input-referred voltage noise seen through four times the default mode's
+feedback admittance, and no feedback network can present less admittance
+than 1/Z_T. A noise breakdown on the schematic at tt gave 49 % of the power
+to the CMFB sinks MC1 and MC2, which carry 12 of the 15 uA at each folding
+node at 0.17 V of overdrive on 48 um2, and 16 % to the input pair, 30 um2 a
+side.
+
+Four attempts were run, each at the three corners:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Noise, low gain, tt / ss / ff (pA/rtHz)
+     - Result
+   * - Tail 28 uA, pair W 90, sinks L 8, CMFB diode W 1.25
+     - 1.51 / 1.24 / 1.83 (schematic)
+     - CMFB loop margin 43.6 degrees
+   * - Tail 20 uA, pair W 180, sinks two L 4 in series, diode W 1
+     - 1.52 / 1.25 / 1.86 (schematic)
+     - CMFB pair out of saturation at ff, headroom -50 mV
+   * - Pair W 240, sinks L 8 W 19
+     - 1.57 / 1.27 / 1.95 (extracted)
+     - common-mode supply rejection 19.8 dB at ff
+   * - Pair W 360, sinks L 7 W 18 (kept)
+     - 1.55 / 1.25 / 1.93 (extracted)
+     - every row met
+
+The kept pair runs deeper in weak inversion, for 195 uS instead of 157 uS
+at the same 10 uA, on six times the gate area, and the sinks have 126 um2.
+Power does not change. The sinks' width also sets the balance of the CMFB
+pair, because their gate is the CMFB diode of L 4, and the common-mode
+supply rejection at ff depends on that balance (12.9 to 40.0 dB for widths
+of 17 to 22 um at L 8 on the schematic). A later resize of the sinks must
+run the ``psrr`` bench again. The taller sink rows put their middle more
+than 15 um from a substrate tap, so a tap strip runs between them, and the
+folded cascode grows from 63.7 to 114.4 um in height.
+
+34. One pole for the class-AB drive
+====================================
+
+In the first whole sign-off run with notes 31 to 33 in place, the model's
+low-gain bandwidth was 16.1 % under the transistors' at ff, 85 C
+(1.48 against 1.76 MHz), against a row of 10 % (``signoff run
+signoff/tia.toml`` on the integration branch of this issue). The model took
+the class-AB transconductance as gm2 over one pole, read from its lag at
+1 MHz. With the lag branch of note 25, the measured transconductance falls
+to about 0.57 of its low-frequency value between 0.3 and 5 MHz with a lag
+that stays near 15 degrees, and one pole read at 0.5, 1 and 2 MHz came out
+at 2.1, 3.2 and 6.8 MHz. At 5 MHz the fitted pole gave 58 degrees of lag
+against 15 measured. In the default mode the bandwidth lies far below the
+loop crossover and the error stayed under 2 %, but the low-gain bandwidth
+lies close to it. The model now carries the lag pair and a far pole,
+fitted by weighted least squares on the transconductance from 30 kHz to
+10 MHz. Refitted on the same run's block data, the low-gain bandwidth
+error became 0.13, 0.24 and 0.20 % at tt, ss and ff, and the default
+bandwidth error 0.01 %.
+
+35. Supply-rejection figures printed twice
+===========================================
+
+The first whole sign-off run with the ``psrr`` bench gave each of its
+figures twice at every corner and sample, once at full precision and once
+rounded, and the datasheet table script refused the run (``row psrr_cm has
+2 values at tt``). The bench measured each figure under the name that it
+then echoed, and ngspice prints a line for every ``meas`` as well, so
+sign-off read both lines. Both values passed their rows. The measurements
+now have names of their own, as in the other benches, and the echo lines
+alone carry the figures.
+
+36. A plot run stopped by rows of the other mode
+=================================================
+
+``make datasheet-plots`` ran the ac bench a second time with ``--at
+gain_lo=1`` for the low-gain curves. With that option sign-off also judges
+the default rows at the low gain, where the transimpedance row misses by
+design, and exits with an error, so the plot step stopped. A plain run of
+the bench already runs the low-gain rows at their own setting, in a folder
+of its own (``tt_gain_lo_1.0``), so the plot step now takes the low-gain
+curves from the plain runs and makes no run with ``--at``.

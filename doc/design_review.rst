@@ -166,11 +166,13 @@ Rows and benches named here are in ``signoff/tia.toml``.
        with the resistors high and the MIM capacitors low, a corner that
        the kit defines and that sign-off's corners cannot express. No
        stability row drew mismatch.
-     - A lag branch of 200 kohm and 0.5 pF across each error-amplifier
-       resistor (RSP/CSP, RSN/CSN), drawn in the class-AB cell. It lowers
-       the error-amplifier gain above about 1.5 MHz and lifts the gate
-       poles, while the full 80 kohm stays in place at 150 kHz. A bare
-       capacitor across the resistor lost margin (design note 25).
+     - A lag branch across each error-amplifier resistor (RSP/CSP,
+       RSN/CSN), drawn in the class-AB cell, first 200 kohm and 0.5 pF
+       across 80 kohm and now 128 kohm and 1 pF across 96 kohm (design
+       note 32). It lowers the error-amplifier gain above about 1.3 MHz and
+       lifts the gate poles, while the full resistor stays in place at
+       150 kHz. A bare capacitor across the resistor lost margin (design
+       note 25).
      - Rows ``dm_phase_margin_mismatch`` and ``cm_phase_margin_mismatch``
        (30 samples at ss_cold), and the ``stability_crossed`` rows at
        ss_cold with res-high, cap-low and at ff_hot with res-low, cap-high;

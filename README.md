@@ -6,7 +6,8 @@ takes the differential current of a passive mixer and gives 80 kohm
 (98 dBohm) with more than 250 kHz of bandwidth from 1.62 V to 1.98 V and
 -40 C to 85 C. Between listening windows it drops to leakage, and an enable
 pin, a ready pin and a 2 MHz wake-up sequencer give it a defined wake-up. It
-is delivered as a hard macro.
+is delivered as a hard macro. A second setting, chosen by the `gain_lo` pin,
+gives 20 kohm (86 dBohm) for strong signals.
 
 The amplifier is a two-stage Miller design. A pMOS-input folded cascode
 drives a class-AB common-source output stage on each side, whose two error
@@ -14,12 +15,14 @@ amplifiers set the quiescent current by replica ratio, hold off crossover
 distortion and lower the output resistance by their loop gain. Resistive
 averaging common-mode feedback holds the outputs at the bench voltage `vcm`,
 and a 40 kohm res_high_po in parallel with 10 pF of cap_mim_m3_1 closes the
-loop on each side.
+loop on each side. In the low-gain mode an nMOS switch at the input end of
+each feedback network adds 13.33 kohm of res_high_po and 10 pF of
+cap_mim_m3_1 in parallel with the 40 kohm and 10 pF.
 
 ## 1. Block diagram
 
 ```
-            +---------------- tia_fbnet (40k || 10p) ----------------+
+            +---- tia_fbnet (40k || 10p; gain_lo: 13.3k || 10p) -----+
   inp --+---|---------------------------------------------------------|--+
         |   |   +--------+  ap  +-------------+                       |  |
         +------>| tia_fc |----->| tia_classab |--+--------------------+--+--> outp
@@ -32,6 +35,7 @@ loop on each side.
   ibias --> tia_bias --> vbp vbpc vbnc vbn vbcm vrab vbea, en/enb, hold/holdb
   clk, rst_n, enable --> tia_seq (d_cosim) --> bias_en, startup --> tia_bias
                                            --> ready
+  gain_lo --> buf_1 --> and2_1 with bias_en --> switch gates of both tia_fbnet
 ```
 
 ## 2. Pins
@@ -50,72 +54,108 @@ share the 1.62 to 1.98 V range.
 | clk | input | 2 MHz |
 | rst_n | input | asynchronous reset, active low |
 | enable | input | listen request, asynchronous |
+| gain_lo | input | low gain (20 kohm) when high, 80 kohm when low; on `vccd` through sky130_fd_sc_hd__buf_1, then and2_1 with `bias_en`, so the switches are off in power-down |
 | ready | output | high once the output is valid, 14 clock cycles after the bias is enabled |
 
 ## 3. Results
 
 Each row is simulated at the three corners of the specification (tt 1.8 V
-27 C; ss 1.62 V -40 C, resistors and capacitors high; ff 1.98 V 85 C, low),
-twice. The extracted figures (ext) come from the sign-off run
-`signoff run signoff/tia.toml` of commit f0e9465, in which the amplifier
-core is the netlist that sign-off extracts from the drawn layout
-(capacitance only) and the bias block and feedback networks are their
-schematics. The schematic figures (sch) come from
-`signoff sim signoff/tia.toml BENCH ... --schematic`, in which the core is
-its xschem leaf cells, with junction areas and the drawn finger counts,
-wired by `spice/tia_core.spice`. The sch figures of the benches of the
-whole macro (wake-up, ready, bias at ready, macro transimpedance and
-power-down) were run at commit c5385fc, after the kit's standard cells
-were put between the sequencer and the bias block. The other sch figures
-were run at commit 44eef44; the circuits and benches behind them have not
-changed since. Sign-off words every row of a configuration of kind models
-as met "on the schematic", the extracted core included. The datasheet
-(`doc/datasheet.rst`) gives the same figures as minimum, typical and
-maximum, with the wake-up timing, power-down, mismatch, the model and the
-sequencer's logic.
+27 C; ss 1.62 V -40 C, resistors and capacitors high; ff 1.98 V 85 C, low).
+Every figure below comes from the sign-off run `signoff run
+signoff/tia.toml` of commit ac74244, which ends SIGNOFF PASS. In that run
+the amplifier core is the netlist that sign-off extracts from the drawn
+layout (capacitance only), and the bias block and feedback networks are
+their schematics. The rows marked sch break a loop or a stage inside the
+drawn core, or judge the feedback network alone, so they run on the
+schematic cells. Sign-off words every row of a configuration of kind
+models as met "on the schematic", the extracted core included. The
+schematic figures of earlier releases are not repeated, because the core
+has been resized and redrawn since and the whole set was not run again on
+the schematic. The datasheet (`doc/datasheet.rst`) gives the same figures
+as minimum, typical and maximum, and the gainwake-tia figures over corners
+(`doc/datasheet_tables.rst`, generated from the same run) list every row.
 
-| Figure | Limit | tt sch | tt ext | ss sch | ss ext | ff sch | ff ext |
-|---|---|---|---|---|---|---|---|
-| Transimpedance at 10 kHz (dBohm) | 95 to 100 | 98.06 | 98.06 | 98.84 | 98.84 | 97.05 | 97.06 |
-| -3 dB bandwidth (kHz) | >= 250 | 445 | 446 | 350 | 351 | 599 | 598 |
-| Input current noise at 100 kHz (pA/rtHz) | <= 1.0 | 0.70 | 0.70 | 0.59 | 0.59 | 0.82 | 0.82 |
-| THD at 1 Vppd, 50 kHz (dB) | <= -46 (stretch -55) | -78.3 | -80.0 | -85.3 | -87.2 | -62.4 | -67.3 |
-| Output offset, 3 sigma of 30 samples (mV) | +/-10 (stretch) | -7.5 to 8.0 | -7.9 to 7.3 | -7.6 to 8.1 | -8.0 to 7.4 | -7.5 to 8.0 | -7.8 to 7.3 |
-| Active power (uW) | <= 250 at tt | 218.8 | 219.3 | | | | |
-| Power-down vdda current (nA) | <= 200 at ff | | | | | 0.51 | 0.58 |
-| Power-down vccd current (nA) | none | | | | | 0.72 | 0.72 |
-| Enable to output within 1 % (us) | <= 10 | 4.31 | 4.31 | 4.55 | 4.58 | 3.85 | 3.87 |
-| Ready after the settled output (us) | >= 0 | 3.94 | 3.94 | 3.70 | 3.67 | 4.40 | 4.38 |
-| Bias branch at ready / design | >= 0.5 | 0.98 | 0.98 | 0.94 | 0.94 | 1.00 | 1.00 |
-| Macro transimpedance after wake-up (dBohm) | 95 to 100 | 98.01 | 98.01 | 98.76 | 98.76 | 97.03 | 97.03 |
-| Differential phase margin (deg) | >= 50 | 68.9 | 61.6 | 60.3 | 52.6 | 67.8 | 68.4 |
-| Common-mode phase margin (deg) | >= 50 | 72.5 | 66.4 | 65.9 | 59.1 | 75.0 | 71.2 |
-| Model bandwidth against the circuit (%) | <= 10 | | 0.019 | | 0.013 | | 0.023 |
+The rows of the specification are given first, in the default mode
+(`gain_lo` low).
+
+| Figure | Limit | tt | ss | ff |
+|---|---|---|---|---|
+| Transimpedance at 10 kHz (dBohm) | 95 to 100 | 98.06 | 98.84 | 97.06 |
+| -3 dB bandwidth (kHz) | >= 250 | 446 | 350 | 606 |
+| Input current noise at 100 kHz (pA/rtHz) | <= 1.0 | 0.57 | 0.48 | 0.68 |
+| THD at 1 Vppd, 50 kHz (dB) | <= -46 (stretch -55) | -90.4 | -96.8 | -80.3 |
+| Output offset, 3 sigma of 30 samples (mV) | +/-10 | -3.6 to 3.5 |  |  |
+| Output offset, 3 sigma of 30 samples, ss (mV) | +/-10 (stretch) |  | -3.7 to 3.5 |  |
+| Output offset, 3 sigma of 30 samples, ff (mV) | +/-10 (stretch) |  |  | -3.7 to 3.6 |
+| Active power (uW) | <= 250 at tt | 216.3 |  |  |
+| Power-down vdda current (nA) | <= 200 at ff |  |  | 0.58 |
+| Power-down vccd current (nA) | none | | | 0.87 |
+| Enable to output within 1 % (us) | <= 10 | 4.44 | 4.78 | 4.03 |
+| Ready after the settled output (us) | >= 0 | 3.81 | 3.47 | 4.23 |
+| Bias branch at ready / design | >= 0.5 | 0.99 | 0.97 | 1.00 |
+| Macro transimpedance after wake-up (dBohm) | 95 to 100 | 98.01 | 98.76 | 97.03 |
+| Differential phase margin (deg) | >= 50 | 62.4 | 57.8 | 61.3 |
+| Common-mode phase margin (deg) | >= 50 | 73.2 | 69.3 | 75.0 |
+| Model bandwidth against the circuit (%) | <= 10 | 0.011 | 0.009 | 0.008 |
 
 The offset rows at ss and ff are the project's stretch rows beside the
-specification's one at tt. The project's own rows, from the design review,
-follow.
+specification's one at tt. The vccd current in power-down has no limit.
+The project's own rows, from the design review, follow in the default mode.
+The supply-rejection figures at 1 MHz are printed by the same bench and have
+no row.
 
-| Figure | Limit | tt sch | tt ext | ss sch | ss ext | ff sch | ff ext |
-|---|---|---|---|---|---|---|---|
-| Enable to ready (us) | <= 10 | 8.25 | 8.25 | 8.25 | 8.25 | 8.25 | 8.25 |
-| Wake-up from outputs and inputs at vdda (us) | <= 10 | 4.17 | 4.18 | 4.34 | 4.38 | 3.74 | 3.76 |
-| Wake-up after an aborted one (us) | <= 10 | 4.31 | 4.31 | 4.54 | 4.58 | 3.85 | 3.87 |
-| Wake-up over 30 mismatch samples (us) | <= 10 | | | 4.49 to 4.60 | 4.57 to 4.66 | | |
-| Smallest V_DS - V_DSAT, core and bias (mV) | >= 50 | 78.8 | 77.9 | 59.3 | 59.8 | 65.4 | 63.9 |
-| Differential gain margin (dB) | >= 10 | 18.8 | 16.6 | 14.4 | 12.9 | 18.0 | 17.2 |
-| Common-mode gain margin (dB) | >= 10 | 19.3 | 17.2 | 15.2 | 13.9 | 22.5 | 20.1 |
-| Ringing after input and output-wire steps (% of step) | <= 1 | 0.031 | 0.032 | 0.139 | 0.135 | 0.056 | 0.056 |
-| Output-device Iq over 30 samples (uA) | 6 to 24 | 13.7 to 20.6 | 13.1 to 19.2 | 12.2 to 20.9 | 10.7 to 17.8 | 14.9 to 20.7 | 15.0 to 20.9 |
-| Open-loop HD3 of one output stage at 33 uA peak (dB) | <= -32 | -38.5 | | -46.2 | | -33.5 | |
-| Common-mode phase margin, cmfb break (deg) | >= 50 | 68.1 | | 73.1 | | 63.0 | |
-| Common-mode gain margin, cmfb break (dB) | >= 10 | 17.2 | | 20.6 | | 14.3 | |
-| Feedback-network noise over 4kT/R | 0.95 to 1.05 | 1.00 | | | | | |
+| Figure | Limit | tt | ss | ff |
+|---|---|---|---|---|
+| Enable to ready (us) | <= 10 | 8.25 | 8.25 | 8.25 |
+| Wake-up from outputs and inputs at vdda (us) | <= 10 | 4.31 | 4.64 | 3.92 |
+| Wake-up after an aborted one (us) | <= 10 | 4.44 | 4.76 | 4.03 |
+| Wake-up over 30 mismatch samples (us) | <= 10 |  | 4.70 to 4.85 |  |
+| Smallest V_DS - V_DSAT, core and bias (mV) | >= 50 | 73.1 | 64.8 | 56.7 |
+| Differential gain margin (dB) | >= 10 | 14.4 | 15.2 | 13.8 |
+| Common-mode gain margin (dB) | >= 10 | 20.7 | 17.6 | 23.2 |
+| Differential phase margin over 30 samples (deg) | >= 50 |  | 56.0 to 59.6 |  |
+| Common-mode phase margin over 30 samples (deg) | >= 50 |  | 65.7 to 72.4 |  |
+| Differential phase margin, passives crossed (deg) | >= 50 |  | 57.0 | 62.7 |
+| Common-mode phase margin, passives crossed (deg) | >= 50 |  | 68.2 | 75.8 |
+| Differential gain margin, passives crossed (dB) | >= 10 |  | 15.0 | 13.5 |
+| Common-mode gain margin, passives crossed (dB) | >= 10 |  | 17.1 | 23.8 |
+| Ringing after input and output-wire steps (% of step) | <= 1 | 0.026 | 0.151 | 0.040 |
+| Output-device Iq over 30 samples, least (uA) | >= 6 | 13.1 to 19.3 | 10.8 to 18.2 | 15.1 to 20.5 |
+| Output-device Iq over 30 samples, greatest (uA) | <= 24 | 14.8 to 21.2 | 12.5 to 21.1 | 16.8 to 21.9 |
+| Open-loop HD3 of one output stage at 33 uA peak (dB), sch | <= -32 | -43.9 | -49.4 | -38.0 |
+| Common-mode phase margin, cmfb break (deg), sch | >= 50 | 57.8 | 61.8 | 54.2 |
+| Common-mode gain margin, cmfb break (dB), sch | >= 10 | 13.2 | 16.1 | 11.0 |
+| Feedback-network noise over 4kT/R, sch | 0.95 to 1.05 | 1.00 |  |  |
+| Common-mode rejection of vdda at 10 kHz (dB) | >= 20 | 31.2 | 40.5 | 29.0 |
+| Differential rejection of vdda at 10 kHz, 30 samples (dB) | >= 40 | 54.0 to 100.9 | 52.7 to 91.8 | 54.3 to 88.3 |
+| Common-mode rejection of vdda at 1 MHz (dB) | none | 16.5 | 13.4 | 18.7 |
+| Differential rejection of vdda at 1 MHz, 30 samples (dB) | none | 40.4 to 56.8 | 42.5 to 71.8 | 35.8 to 55.7 |
+| Model transimpedance at 2 MHz against the circuit (%) | <= 10 | 0.13 | 0.11 | 0.14 |
 
-The sequencer is judged once, by its own benches in the same sign-off run
-of commit f0e9465. The testbench and the reset test run the RTL in Icarus,
-and the flow times the routed layout at the slow and fast Liberty corners
-of sky130_fd_sc_hd with a 5 % derate.
+The low-gain rows below are the project's own, from the same benches run
+with `gain_lo` high (each row's `at` in `signoff/tia.toml`). The gain-step
+rows run the whole macro through its wake-up and toggle `gain_lo` with a
+5 uA input, in both directions.
+
+| Figure | Limit | tt | ss | ff |
+|---|---|---|---|---|
+| Transimpedance at 10 kHz (dBohm) | 83 to 88 | 86.02 | 86.84 | 84.99 |
+| -3 dB bandwidth (kHz) | >= 250 | 1004 | 733 | 1760 |
+| Peaking above the 10 kHz gain (dB) | <= 1 | 0.00 | 0.00 | 0.00 |
+| Input current noise at 100 kHz (pA/rtHz) | <= 2 | 1.55 | 1.26 | 1.93 |
+| THD at 1 Vppd, 50 kHz (dB) | <= -46 | -84.5 | -92.0 | -68.1 |
+| Differential phase margin (deg) | >= 50 | 54.8 | 53.6 | 51.0 |
+| Common-mode phase margin (deg) | >= 50 | 75.2 | 72.5 | 75.3 |
+| Differential gain margin (dB) | >= 10 | 11.9 | 13.0 | 10.9 |
+| Common-mode gain margin (dB) | >= 10 | 23.0 | 19.9 | 25.5 |
+| Settling to 1 % after gain_lo rises (us) | <= 10 | 0.67 | 0.94 | 0.43 |
+| Settling to 1 % after gain_lo falls (us) | <= 10 | 1.61 | 2.03 | 1.20 |
+| Model low-gain bandwidth against the circuit (%) | <= 10 | 0.13 | 0.24 | 0.20 |
+
+The sequencer is judged once, by its own benches in the same sign-off run.
+The testbench and the reset test run the RTL in Icarus, and the flow times
+the routed layout at the slow and fast Liberty corners of sky130_fd_sc_hd
+with a 5 % derate.
 
 | Figure | Limit | Value | Source |
 |---|---|---|---|
@@ -125,30 +165,40 @@ of sky130_fd_sc_hd with a 5 % derate.
 | Worst hold slack (ns) | >= 0 | 0.152 | routed layout |
 | Routing, DRC and antenna violations | 0 | 0 | routed layout |
 
-The drawn core is signed off on its own by `signoff run signoff/core.toml`:
-zero DRC errors in Magic's rules and the kit's KLayout deck, an LVS match
-(80 devices and 18 ports), and the TIA's -3 dB bandwidth with the extracted
-core of 446 kHz at tt, 351 kHz at ss and 598 kHz at ff (`core_bandwidth`,
-at least 250 kHz). The core measures 330.4 x 163.9 um, 54,151 um^2, as
-sign-off's LVS reports it.
+The same run applies the four planted faults of `tests/faults/` to copies
+of the project (a feedback network on the wrong side, a one-flop
+synchroniser, a doubled feedback capacitor and a gain switch held off in
+one network), and each is caught by the row it names.
+
+The drawn core is signed off on its own by `signoff run signoff/core.toml`
+at commit 1c3aa54 (the core has not changed since): zero DRC errors in
+Magic's rules and the kit's KLayout deck, an LVS match (88 devices and
+18 ports), the TIA's -3 dB bandwidth with the extracted core of 446 kHz at
+tt, 350 kHz at ss and 606 kHz at ff (`core_bandwidth`, at least 250 kHz),
+and the planted layout fault (one input-pair unit crossed) caught by LVS.
+The core measures 330.4 x 208.7 um, 68,967 um^2, as sign-off's LVS
+reports it.
 
 The stability bench breaks the loops on the extracted core at two places:
 at the output wire of each class-AB stage, between the drain node `d` and
 `out`, which the drawn core keeps apart because that wire is drawn in the
 rmetal1 layer, and at the core's inputs. The phase and gain margins, the
-crossovers and the ringing in the tables come from those breaks. The cmfb
-net lies inside the drawn core, where no source can be put in series, so
-the common-mode loop broken on `cmfb` (bench `stability_cmfb`) stays on the
-schematic cells. So does the open-loop HD3 of one output stage
-(`classab_hd3`), because the drawn core holds both stages, and the
-feedback-network noise, whose network is not drawn. The design notes
-explain why the margins are read as the angle between the return ratio and
--1.
+crossovers and the ringing in the tables come from those breaks. The bench
+`stability_crossed` runs the same deck with the resistors and capacitors
+crossed, resistors high and MIM capacitors low at ss and the reverse at
+ff, which sign-off's corners cannot express. The cmfb net lies inside the
+drawn core, where no source can be put in series, so the common-mode loop
+broken on `cmfb` (bench `stability_cmfb`) stays on the schematic cells. So
+does the open-loop HD3 of one output stage (`classab_hd3`), because the
+drawn core holds both stages, and the feedback-network noise, whose network
+is not drawn. The design notes explain why the margins are read as the
+angle between the return ratio and -1.
 
-The Iq and offset rows were also run at ss, -40 C with a second mismatch
-seed (Iq 11.9 to 18.2 uA) and with 100 samples (Iq 10.7 to 19.5 uA), on the
-extracted core, by `make mismatch-records`, which writes the runs and their
-tables to the gainwake-tia mismatch records.
+The input range, the largest 50 kHz input current for which THD stays at
+or below -46 dB and the gain within 1 %, is 12.5 to 12.9 uA peak in the
+default mode and 35.5 to 45.6 uA peak in the low-gain mode over the
+corners (extracted core, `make input-range` at commit 1c3aa54, recorded in
+the gainwake-tia input range records).
 
 ![Drawn amplifier core](doc/tia_core_layout.png)
 
@@ -167,9 +217,11 @@ Two commands do everything on a fresh machine of this kind, set-up included:
 | `make test` | the same build, the unit tests of the measurement scripts, the device probes, the model ranges, the behavioural model, the sequencer's d_cosim timing, testbench runner and flow report, and the datasheet generators (`pytest`), then both sign-off runs |
 
 CI runs `.ci/run`, which calls `make test` and prints `signoff/pending`.
-Five targets run outside CI and write their results into the docs:
+Six targets run outside CI and write their results into the docs:
 `make mismatch-records` (offset and Iq with a second seed and with 100
-samples), `make layout-picture` (the picture of the drawn core),
+samples), `make input-range` (the input range of both gain modes at the
+three corners, written to the gainwake-tia input range records, in about
+eleven minutes on one core), `make layout-picture` (the picture of the drawn core),
 `make blocker-sweeps` (out-of-band blockers, intermodulation and linearity
 on the behavioural model fitted at tt, with one blocker case on
 transistors, written to the gainwake-tia blocker records in about
@@ -179,13 +231,14 @@ three minutes), `make datasheet-plots` (the datasheet's plots in
 `doc/datasheet_tables.rst`, from the folder of the last whole sign-off run).
 
 The behavioural model in `model/` is the differential half circuit of the
-amplifier, with the two stages, Cc and Rz, the feedback networks and the
-bench loads. The sign-off bench `model` fits it at each corner to small
+amplifier, with the two stages, Cc and Rz, the lag pair of the class-AB
+error amplifiers, the feedback networks and the bench loads. The sign-off bench `model` fits it at each corner to small
 block runs on the same netlists (the stages' admittances and noise
 currents, their large-signal curves and the feedback network's
-admittances), runs the closed-loop TIA on transistors beside it and prints
-both sets of figures, `model_...` and `sim_...`, with the bandwidth error
-of row `model_bandwidth`.
+admittances in both gain modes), runs the closed-loop TIA on transistors
+beside it and prints both sets of figures, `model_...` and `sim_...`, with
+the errors of rows `model_bandwidth`, `model_tz_2m` (transimpedance at
+2 MHz) and `model_bandwidth_lo` (low-gain bandwidth).
 
 The project needs `signoff`, the sign-off command installed on this machine
 kind. Its last line is the verdict, and only `SIGNOFF PASS` is signed off.
@@ -211,8 +264,14 @@ core.
 
 The macro is built at transistor level, and its amplifier core is drawn
 and signed off extracted. Every row of the specification and every project
-row is met at every corner, and `signoff/pending` holds no row. The bias
-block and the feedback networks are not drawn in this release.
+row, the low-gain rows included, is met at every corner, and
+`signoff/pending` holds no row. The bias block and the feedback networks
+are not drawn in this release. The sequencer's own leakage in power-down
+(design review, DR20) is not simulated, because the sequencer runs in
+d_cosim; it comes with the hard macro, whose routed cells are simulated.
+The closest rows to their limits are the low-gain differential phase and
+gain margins at ff (51.0 degrees and 10.9 dB) and the CMFB loop's margins
+at ff (54.2 degrees and 11.0 dB, schematic cells).
 
 ## 6. Files
 
@@ -229,4 +288,4 @@ block and the feedback networks are not drawn in this release.
 | `signoff/` | sign-off configuration, locked limits and open items |
 | `tests/` | unit tests, their cases and the planted faults |
 | `model/` | behavioural model: equations, fits, sign-off bench, time-domain model and blocker sweeps |
-| `doc/` | the datasheet and its generated tables and plots, design notes, design review, the corner-crossing runs, the mismatch and blocker records, the core picture and the blocker plot |
+| `doc/` | the datasheet and its generated tables and plots, design notes, design review, the corner-crossing runs, the mismatch, blocker and input range records, the core picture and the blocker plot |
