@@ -664,7 +664,9 @@ sample.
      - deg
 
 A second seed and 100 samples at ss_cold are recorded in the gainwake-tia
-mismatch records (Iq 10.7 to 19.5 uA over 100 samples).
+mismatch records, made by ``make mismatch-records`` at commit c30184c on the
+core as it was first drawn. They were not run again after the resizes of
+this release.
 
 .. figure:: figures/output_iq.png
 
