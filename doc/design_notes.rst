@@ -346,6 +346,12 @@ keeps the same check on the typical elements.
 Doubling gm2 alone stays inside the row, because the class-AB stage's pole
 at gm2 over its load lies well above 2 MHz.
 
+With the lag pair of note 34 in the model, the fits of the sign-off run of
+commit ac74244 give 0.13, 0.11 and 0.14 % at tt, ss and ff, and the same
+fits with gm1 halved give 36.0, 32.9 and 40.0 %, with gm2 halved 28.8, 24.0
+and 30.7 % (the fits re-evaluated from that run's block data with
+``model.fit`` and ``model.tia``), so the row still fails both.
+
 25. A bare capacitor across the error-amplifier resistor
 =========================================================
 
@@ -439,8 +445,10 @@ feedback factor at 2 MHz gives about 17 degrees of lag, against about
 5 degrees in the default mode. The fix is a 10 pF capacitor in parallel with the 13.33 kohm, switched
 with it, which moves the pair to 0.5 and 0.8 MHz. The same runs with 5, 10
 and 20 pF gave 53.6, 55.9 and 55.9 degrees, gain margins of 13.7, 12.8 and
-11.7 dB and peaking of 0.004, 0 and 0 dB. 10 pF was kept. The low-gain
-bandwidth is then 0.74 to 1.67 MHz over the corners.
+11.7 dB and peaking of 0.004, 0 and 0 dB at ff, 85 C. 10 pF was kept. On
+the core of commit 3099a6a the low-gain bandwidth is then 0.74 to 1.67 MHz
+over the corners (``signoff sim signoff/tia.toml ac stability --corner
+tt,ss_cold,ff_hot --samples 0``).
 
 32. Low-gain clipping at ff, 85 C
 ==================================
