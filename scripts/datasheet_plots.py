@@ -237,7 +237,7 @@ def plot_transimpedance(data, limits, label):
     axes.set_ylim(50, 105)
     axes.set_xlabel("Frequency (Hz)")
     axes.set_ylabel("Transimpedance (dBohm)")
-    axes.set_title(f"Differential transimpedance, {label}", fontsize=9)
+    axes.set_title(f"Differential transimpedance, {label}", fontsize=8)
     axes.grid(True, which="both", alpha=0.3)
     axes.legend(loc="lower left", fontsize=5.5)
     return fig
