@@ -869,7 +869,7 @@ The figures of this datasheet come from the runs below.
        not changed since
    * - R3
      - ``make datasheet-plots``
-     - 3ff4bf9: the plots of sections 5, 8 and 10, listed in the
+     - 3998e3d: the plots of sections 5, 8 and 10, listed in the
        gainwake-tia datasheet figures
    * - R4
      - ``make blocker-sweeps``
