@@ -89,14 +89,17 @@ def fit_corner(folder, header, netlist, temp_c):
     return parameters, tables
 
 
-def feedback_network(folder, header, netlist, vi0, vo0, gain_lo):
-    """One feedback network in a gain mode, its ends at the listening levels.
-
-    The low-gain run has a folder of its own, since the deck's data files
-    keep their names.
-    """
+def mode_folder(folder, gain_lo):
+    """The run folder of a gain mode; the low-gain runs have one of their own, since
+    the decks' data files keep their names."""
     folder = Path(folder) / ("gain_lo" if gain_lo else "")
     folder.mkdir(exist_ok=True)
+    return folder
+
+
+def feedback_network(folder, header, netlist, vi0, vo0, gain_lo):
+    """One feedback network in a gain mode, its ends at the listening levels."""
+    folder = mode_folder(folder, gain_lo)
     params = [f".param gain_lo={gain_lo} va0={vi0:.9g} vb0={vo0:.9g}"]
     sim.run("benches/model_fbnet.sp", "model_fbnet", folder, header, netlist, params=params)
     return fit.feedback_network(folder / "y_fbnet_a.dat", folder / "y_fbnet_b.dat")
@@ -174,6 +177,11 @@ def error_pct(model_db, sim_db):
     return 100 * abs(10 ** ((model_db - sim_db) / 20) - 1)
 
 
+def bandwidth_error_pct(model_hz, sim_hz):
+    """Bandwidth error of the model against the transistors, in percent."""
+    return 100 * abs(model_hz - sim_hz) / sim_hz
+
+
 def transistor_figures(folder, header, netlist):
     run = lambda deck, name, needed: sim.run(deck, name, folder, header, netlist, needed)
     ac = run("benches/ac.sp", "sim_ac", ["tz_10k_dbohm", "bw_hz"])
@@ -192,10 +200,8 @@ def transistor_figures(folder, header, netlist):
         thd_db = float(thd["thd_db"])
     except (KeyError, ValueError):
         raise sim.SimulationError("thd.py printed no thd_db")
-    low = folder / "gain_lo"
-    low.mkdir(exist_ok=True)
-    ac_lo = sim.run("benches/ac.sp", "sim_ac", low, header, netlist, ["tz_10k_dbohm", "bw_hz"],
-                    params=[".param gain_lo=1"])
+    ac_lo = sim.run("benches/ac.sp", "sim_ac", mode_folder(folder, 1), header, netlist,
+                    ["tz_10k_dbohm", "bw_hz"], params=[".param gain_lo=1"])
     return {"sim_tz_10k_dbohm": ac["tz_10k_dbohm"], "sim_tz_2m_dbohm": tz_high,
             "sim_bw_hz": ac["bw_hz"],
             "sim_in_100k_pa": noise["in_100k_pa"], "sim_thd_db": thd_db,
@@ -243,11 +249,10 @@ def main():
     except (sim.SimulationError, fit.FitError, curves.CurveError, ValueError,
             np.linalg.LinAlgError) as error:
         sys.exit(f"model: {error}")
-    figures["bw_error_pct"] = 100 * abs(figures["model_bw_hz"] - figures["sim_bw_hz"]) \
-        / figures["sim_bw_hz"]
+    figures["bw_error_pct"] = bandwidth_error_pct(figures["model_bw_hz"], figures["sim_bw_hz"])
     figures["tz_2m_error_pct"] = error_pct(figures["model_tz_2m_dbohm"], figures["sim_tz_2m_dbohm"])
-    figures["bw_lo_error_pct"] = 100 * abs(figures["model_bw_lo_hz"] - figures["sim_bw_lo_hz"]) \
-        / figures["sim_bw_lo_hz"]
+    figures["bw_lo_error_pct"] = bandwidth_error_pct(figures["model_bw_lo_hz"],
+                                                     figures["sim_bw_lo_hz"])
     bad = [name for name, value in figures.items() if not math.isfinite(value)]
     if bad:
         sys.exit(f"model: figures are not finite: {' '.join(bad)}")

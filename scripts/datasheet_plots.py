@@ -69,7 +69,7 @@ def output_folder(folder):
     if not at:
         return folder
     plain = f"{bench}_{corner}"
-    if RUNS.get(plain, (None, None, None, at))[3] is not None:
+    if plain not in RUNS or RUNS[plain][3]:
         raise PlotError(f"run {folder} has no plain run {plain} to come from")
     return plain
 
@@ -86,7 +86,7 @@ def command(folder, runs_root):
 def run_name(folder):
     """Sign-off's folder of one run: the corner, then any parameter and its value."""
     _, corner, _, at = RUNS[folder]
-    return f"{corner}_{at[0]}_{at[1]:g}" if at else corner
+    return sources.run_name(corner, [(at[0], f"{at[1]:g}")] if at else [])
 
 
 # ------------------------------------------------------------------

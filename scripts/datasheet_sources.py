@@ -62,6 +62,12 @@ class SourceError(Exception):
     pass
 
 
+def run_name(corner, settings=()):
+    """Sign-off's folder of one run: the corner, then each row setting's name and value
+    as the where column prints them (tt gain_lo=1 runs in tt_gain_lo_1)."""
+    return "_".join([corner] + [f"{name}_{value}" for name, value in settings])
+
+
 def source(bench, schematic_run=False):
     """Source of a bench's figures; a run with --schematic has no extracted core."""
     if bench not in BENCHES:

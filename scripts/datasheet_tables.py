@@ -24,7 +24,7 @@ HEADER  = ["row", "where", "value", "unit", "netlist"]
 # unit as printed: (unit as tabulated, factor)
 UNITS = {"Hz": ("kHz", 1e-3)}
 
-# a row's own settings (its at) follow the corner, as in "tt gain_lo=1.0"
+# a row's own settings (its at) follow the corner, as in "tt gain_lo=1"
 SETTINGS     = r"(?P<settings>(?: [a-z_][a-z0-9_]*=[^ ,=]+)*)"
 WHERE_PLAIN  = re.compile(r"^(?P<corner>[a-z0-9_]+)" + SETTINGS + "$")
 WHERE_SAMPLE = re.compile(r"^(?P<corner>[a-z0-9_]+)" + SETTINGS + r" sample (?P<sample>[1-9][0-9]*)$")
@@ -151,18 +151,16 @@ def parse_where(row, where):
         if match["statistic"] != row.statistic or int(match["count"]) != row.samples:
             raise TableError(f"row {row.name}: where {where!r} is not {row.statistic} of "
                              f"{row.samples} samples")
-    settings = {}
-    for setting in match["settings"].split():
-        name, value = setting.split("=")
-        try:
-            settings[name] = float(value)
-        except ValueError:
-            raise TableError(f"row {row.name}: setting {setting!r} is not a number")
-    if settings != {name: float(value) for name, value in row.at.items()}:
+    settings = [setting.split("=") for setting in match["settings"].split()]
+    try:
+        values = {name: float(value) for name, value in settings}
+    except ValueError:
+        raise TableError(f"row {row.name}: a setting of {where!r} is not a number")
+    if values != {name: float(value) for name, value in row.at.items()}:
         raise TableError(f"row {row.name}: where {where!r} does not hold the row's settings "
                          f"{row.at}")
     sample = int(match["sample"]) if row.kind == "samples" else 0
-    return match["corner"], sample, match["corner"] + match["settings"].replace(" ", "_").replace("=", "_")
+    return match["corner"], sample, sources.run_name(match["corner"], settings)
 
 
 def collect(runs, rows, notes):
