@@ -1068,3 +1068,46 @@ C {devices/lab_pin.sym} 2420 2570 0 1 {name=l223 lab=helper}
 C {devices/lab_pin.sym} 2380 2600 0 0 {name=l224 lab=boostb}
 C {devices/lab_pin.sym} 2420 2630 0 1 {name=l225 lab=vrab}
 C {devices/lab_pin.sym} 2420 2600 0 1 {name=l226 lab=vdda}
+T {wire load estimates: 250 um of metal2 to the core or the pin at about 0.08 fF/um} -60 -400 0 0 0.25 0.25 {}
+C {devices/capa.sym} -60 -300 0 0 {name=CW1 m=1 value=20f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} -60 -330 0 1 {name=l300 lab=ibias}
+C {devices/lab_pin.sym} -60 -270 0 1 {name=l301 lab=vssa}
+C {devices/capa.sym} 90 -300 0 0 {name=CW2 m=1 value=20f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} 90 -330 0 1 {name=l302 lab=bias_en}
+C {devices/lab_pin.sym} 90 -270 0 1 {name=l303 lab=vssa}
+C {devices/capa.sym} 240 -300 0 0 {name=CW3 m=1 value=20f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} 240 -330 0 1 {name=l304 lab=startup}
+C {devices/lab_pin.sym} 240 -270 0 1 {name=l305 lab=vssa}
+C {devices/capa.sym} 390 -300 0 0 {name=CW4 m=1 value=20f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} 390 -330 0 1 {name=l306 lab=en}
+C {devices/lab_pin.sym} 390 -270 0 1 {name=l307 lab=vssa}
+C {devices/capa.sym} 540 -300 0 0 {name=CW5 m=1 value=20f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} 540 -330 0 1 {name=l308 lab=enb}
+C {devices/lab_pin.sym} 540 -270 0 1 {name=l309 lab=vssa}
+C {devices/capa.sym} 690 -300 0 0 {name=CW6 m=1 value=20f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} 690 -330 0 1 {name=l310 lab=hold}
+C {devices/lab_pin.sym} 690 -270 0 1 {name=l311 lab=vssa}
+C {devices/capa.sym} 840 -300 0 0 {name=CW7 m=1 value=20f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} 840 -330 0 1 {name=l312 lab=holdb}
+C {devices/lab_pin.sym} 840 -270 0 1 {name=l313 lab=vssa}
+C {devices/capa.sym} 990 -300 0 0 {name=CW8 m=1 value=20f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} 990 -330 0 1 {name=l314 lab=vbp}
+C {devices/lab_pin.sym} 990 -270 0 1 {name=l315 lab=vssa}
+C {devices/capa.sym} 1140 -300 0 0 {name=CW9 m=1 value=20f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} 1140 -330 0 1 {name=l316 lab=vbpc}
+C {devices/lab_pin.sym} 1140 -270 0 1 {name=l317 lab=vssa}
+C {devices/capa.sym} 1290 -300 0 0 {name=CW10 m=1 value=20f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} 1290 -330 0 1 {name=l318 lab=vbnc}
+C {devices/lab_pin.sym} 1290 -270 0 1 {name=l319 lab=vssa}
+C {devices/capa.sym} 1440 -300 0 0 {name=CW11 m=1 value=20f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} 1440 -330 0 1 {name=l320 lab=vbn}
+C {devices/lab_pin.sym} 1440 -270 0 1 {name=l321 lab=vssa}
+C {devices/capa.sym} 1590 -300 0 0 {name=CW12 m=1 value=20f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} 1590 -330 0 1 {name=l322 lab=vbcm}
+C {devices/lab_pin.sym} 1590 -270 0 1 {name=l323 lab=vssa}
+C {devices/capa.sym} 1740 -300 0 0 {name=CW13 m=1 value=20f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} 1740 -330 0 1 {name=l324 lab=vrab}
+C {devices/lab_pin.sym} 1740 -270 0 1 {name=l325 lab=vssa}
+C {devices/capa.sym} 1890 -300 0 0 {name=CW14 m=1 value=20f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} 1890 -330 0 1 {name=l326 lab=vbea}
+C {devices/lab_pin.sym} 1890 -270 0 1 {name=l327 lab=vssa}

@@ -252,6 +252,14 @@ for the sequencer's flow, the sky130A PDK under `$PDK_ROOT` with
 sky130_fd_sc_hd, make, patch, and Python 3 with NumPy, pytest and
 matplotlib.
 
+`tools/setup` installs make, patch and the distribution's python3-numpy,
+python3-pytest and python3-matplotlib with apt, because the distribution's
+`python3` refuses pip (PEP 668). Where another `python3` comes first on
+PATH and lacks those packages, it installs them there with pip. No virtual
+environment is made. `make test` and every sign-off bench then use the first
+`python3` on PATH, so CI passes with the usual PATH and with only the
+system's directories on it.
+
 Sign-off renumbers the devices of an extracted netlist, so the benches that
 read device currents or saturation margins run through `scripts/probes.py`,
 which names each device by its schematic path and finds its drawn units by
