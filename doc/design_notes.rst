@@ -589,3 +589,34 @@ design, and exits with an error, so the plot step stopped. A plain run of
 the bench already runs the low-gain rows at their own setting, in a folder
 of its own (``tt_gain_lo_1.0``), so the plot step now takes the low-gain
 curves from the plain runs and makes no run with ``--at``.
+
+37. Feedback network loads that were left out
+==============================================
+
+The feedback network's schematic had one 70.7 um MIM square for each 10 pF,
+which the kit's MIM generator cannot draw (its units stop at 30 um a side),
+and neither it nor the bias block carried wire loads. Each 10 pF is now a
+3 by 3 array of 23.45 um units, which keeps the model's capacitance at
+10.04 pF including the extra perimeter. An unwired array drawn by the
+generator and extracted by Magic gave 89 fF from its metal3 bottom plates
+to the substrate and 10 fF from its top plates, so each output carries
+100 fF for each array whose bottom plate it holds, and the routes are taken
+as 200 um of metal2. With these loads in place the low-gain differential
+phase margin at ff, 85 C fell from 51.04 to 50.63 degrees, and the default
+transimpedance and bandwidth at tt stayed at 98.06 dBohm and 447 kHz
+(``signoff sim signoff/tia.toml stability ac``, extracted core, commit
+1f68f4d). The arrays also carry about 0.15 pF a column between the top
+plate's metal4 and the bottom plate beyond the MIM layer in that
+extraction, which the drawn network will show once it is extracted.
+
+38. Set-up stopped by the distribution's Python
+================================================
+
+With only the system's directories on PATH, `python3` is the
+distribution's, which is marked externally managed, and ``tools/setup``
+stopped at ``python3 -m pip install`` although NumPy was already there.
+CI had passed only because another Python came first on its PATH. The
+set-up now installs python3-numpy, python3-pytest and python3-matplotlib
+with apt and uses pip only for another interpreter that lacks them. The
+unit tests then passed with only the system's directories on PATH and an
+empty HOME (435 passed).
