@@ -1,13 +1,14 @@
 * blocker: in-band tone with and without an out-of-band blocker
 * ------------------------------------------------------------------
 * blocker.sp
-* In-band gain under one out-of-band blocker
+* In-band tone under one out-of-band blocker
 * ------------------------------------------------------------------
 
 .include $ROOT/benches/listen_netlist.spice
 
-* tone and blocker set by the model's blocker sweeps
-.include blocker_case.spice
+* a 1 uA tone at 50 kHz under a 50 uA differential blocker at 2 MHz, both
+* through the fixture's mixer capacitance like every other input
+.param tone=1u ftone=50k block=50u fblock=2meg
 
 * floating mixer currents, 100 Mohm source resistance
 iin  inn inp dc 0 sin(0 {tone} {ftone})
@@ -29,13 +30,14 @@ if itail < 10u
   quit
 end
 
-tran 1n 30u 0 2n
+* 10 us to settle, then two whole periods of the 50 kHz tone
+tran 1n 50u 0 1n
 let vod = v(outp) - v(outn)
 wrdata blocker_on.dat vod
 
 alterparam block = 0
 reset
-tran 1n 30u 0 2n
+tran 1n 50u 0 1n
 let vod = v(outp) - v(outn)
 wrdata blocker_off.dat vod
 .endc

@@ -35,9 +35,14 @@ LEVELS_VPPD = [0.25, 0.5, 0.75, 1.0, 1.25, 1.5, 1.75, 2.0, 2.25, 2.5]
 THD_HZ = 50e3
 HD3_FREQS_HZ = [10e3, 20e3, 50e3, 100e3, 150e3, 200e3, 250e3]
 
-# the transistor-level case
-CASE_HZ = 1e6
-CASE_A = 20e-6
+# the transistor-level case, as benches/blocker.sp sets it: a tone under one
+# blocker, analysed over the last two tone periods of a 50 us run
+CASE_TONE_HZ = 50e3
+CASE_TONE_A = 1e-6
+CASE_HZ = 2e6
+CASE_A = 50e-6
+CASE_STOP_S = 50e-6
+CASE_WINDOW_S = 2 / CASE_TONE_HZ
 
 
 class RecordError(Exception):
@@ -143,10 +148,6 @@ def transistor_case(run_folder, folder):
     for path in (header, netlist):
         if not path.is_file():
             raise RecordError(f"{path} is missing; the sign-off run did not finish")
-    (folder / "blocker_case.spice").write_text(
-        "* tone and blocker of the transistor-level case\n"
-        f".param tone={TONE_A:g} ftone={TONE_HZ:g} block={CASE_A:g} fblock={CASE_HZ:g}\n")
-
     # the same ngspice settings as sign-off's runs of this folder
     environment = dict(os.environ, SPICE_USERINIT_DIR=str(Path(run_folder).resolve() / "spice"))
     if not (Path(environment["SPICE_USERINIT_DIR"]) / ".spiceinit").is_file():
@@ -157,24 +158,27 @@ def transistor_case(run_folder, folder):
     result = {}
     for name in ("on", "off"):
         time_s, vod = fit.read_columns(folder / f"blocker_{name}.dat", ["vod"], min_rows=1000)
-        if np.any(np.diff(time_s) <= 0) or time_s[-1] < SETTLE_S + WINDOW_S * 0.999:
-            raise RecordError(f"blocker_{name}.dat does not run to {SETTLE_S + WINDOW_S:g} s")
-        uniform = np.linspace(SETTLE_S, SETTLE_S + WINDOW_S, 20001)
+        if np.any(np.diff(time_s) <= 0) or time_s[-1] < CASE_STOP_S * 0.999:
+            raise RecordError(f"blocker_{name}.dat does not run to {CASE_STOP_S:g} s")
+        start = CASE_STOP_S - CASE_WINDOW_S
+        uniform = np.linspace(start, CASE_STOP_S, 20001)
         samples = np.interp(uniform, time_s, vod)
-        result[f"tone_{name}"] = abs(transient.phasor(uniform, samples, TONE_HZ, SETTLE_S)) / TONE_A
-        result[f"blocker_{name}"] = abs(transient.phasor(uniform, samples, CASE_HZ, SETTLE_S))
+        result[f"tone_{name}"] = abs(transient.phasor(uniform, samples, CASE_TONE_HZ, start)) / CASE_TONE_A
+        result[f"blocker_{name}"] = abs(transient.phasor(uniform, samples, CASE_HZ, start))
         result[f"peak_{name}"] = float(np.max(np.abs(samples)))
     return result
 
 
 def model_case(model):
-    tones = np.array([[[TONE_A, TONE_HZ], [0.0, CASE_HZ]], [[TONE_A, TONE_HZ], [CASE_A, CASE_HZ]]])
-    time_s, v = run_cases(model, tones)
+    tones = np.array([[[CASE_TONE_A, CASE_TONE_HZ], [0.0, CASE_HZ]],
+                      [[CASE_TONE_A, CASE_TONE_HZ], [CASE_A, CASE_HZ]]])
+    time_s, v = run_cases(model, tones, CASE_STOP_S)
     vod = 2 * v[:, :, transient.O]
-    window = time_s >= SETTLE_S
-    return {"tone_off": abs(transient.phasor(time_s, vod[0], TONE_HZ, SETTLE_S)) / TONE_A,
-            "tone_on": abs(transient.phasor(time_s, vod[1], TONE_HZ, SETTLE_S)) / TONE_A,
-            "blocker_on": abs(transient.phasor(time_s, vod[1], CASE_HZ, SETTLE_S)),
+    start = CASE_STOP_S - CASE_WINDOW_S
+    window = time_s >= start
+    return {"tone_off": abs(transient.phasor(time_s, vod[0], CASE_TONE_HZ, start)) / CASE_TONE_A,
+            "tone_on": abs(transient.phasor(time_s, vod[1], CASE_TONE_HZ, start)) / CASE_TONE_A,
+            "blocker_on": abs(transient.phasor(time_s, vod[1], CASE_HZ, start)),
             "peak_on": float(np.max(np.abs(vod[1, window])))}
 
 
@@ -326,9 +330,10 @@ not be evaluated.
     text += f"""5. Transistor-level case against the model
 ===========================================
 
-One case, a {CASE_A * 1e6:g} uA blocker at {CASE_HZ / 1e6:g} MHz with the
-in-band tone, was run on transistors (``benches/blocker.sp``) and on the
-model. The table sets them side by side.
+One case, the sign-off blocker bench's own (``benches/blocker.sp``): a
+{CASE_TONE_A * 1e6:g} uA tone at {CASE_TONE_HZ / 1e3:g} kHz under a {CASE_A * 1e6:g} uA blocker at
+{CASE_HZ / 1e6:g} MHz, analysed over the last {CASE_WINDOW_S * 1e6:g} us of {CASE_STOP_S * 1e6:g} us, was run on
+transistors and on the model. The table sets them side by side.
 
 {table(["Figure", "Model", "Transistors"], [
         ["In-band transimpedance without blocker (kohm)",
