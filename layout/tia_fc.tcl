@@ -309,6 +309,26 @@ gate_strip -3.645 3.645 $y_vbnc
 gate_drop vbnc $y_vbnc
 
 # ------------------------------------------------------------------
+# Fold clamps MK1/MK2
+# ------------------------------------------------------------------
+
+# Sources on a vssa wire between the fold and output wires, drains on the
+# fold wires. The gate pad below each unit is tied to its drain column in li.
+set y_clamp_vssa $y_mn
+set y_clamp_gate [gate_y $y_mn 2.5 -1 nfet]
+
+two_finger_units {MK1 -9.0 vssa fp  MK2 9.0 vssa fn} nfet_01v8 $y_mn 2.5 0.5 \
+    [dict create vssa $y_clamp_vssa fp $y_fold fn $y_fold]
+foreach x {-9.0 9.0} {
+    gate_strip [expr {$x - 0.645}] [expr {$x + 0.645}] $y_clamp_gate
+    rect locali [expr {$x - 0.085}] $y_clamp_gate [expr {$x + 0.085}] [expr {$y_mn - 1.0}]
+}
+bus $y_clamp_vssa -19.25 19.25
+mcon -19.2 $y_clamp_vssa
+mcon  19.2 $y_clamp_vssa
+drop vssa $y_clamp_vssa
+
+# ------------------------------------------------------------------
 # Input pair M1/M2
 # ------------------------------------------------------------------
 

@@ -15,6 +15,7 @@ T {CMFB sink 12 uA, 126 um2 against flicker; the L 4 diode sets the gate, and W 
 T {nMOS cascode, 5 uA, short for a fast folding node} 560 -120 0 0 0.2 0.2 {}
 T {pMOS load about 5.6 uA; 4 um fingers follow the vbp diode's 8 um finger where 2 um ones did not} 1360 -620 0 0 0.2 0.2 {}
 T {LVT pMOS cascode, 5 uA, so vbpc clears vssa at ss cold} 1360 -370 0 0 0.2 0.2 {}
+T {fold clamps, off at the 0.26 V fold; under a large input they take the tail current that the sinks cannot, so the fold stays below 0.6 V and the pair out of triode, whose slow recovery raised the gain of a blocked tone} 1060 -120 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -360 -700 0 0 {name=p1 lab=vdda}
 C {devices/iopin.sym} -360 -670 0 0 {name=p2 lab=vssa}
 C {devices/ipin.sym} -360 -640 0 0 {name=p3 lab=inp}
@@ -280,3 +281,39 @@ C {devices/lab_pin.sym} 1570 -380 0 1 {name=l53 lab=ln}
 C {devices/lab_pin.sym} 1530 -350 0 0 {name=l54 lab=vbpc}
 C {devices/lab_pin.sym} 1570 -320 0 1 {name=l55 lab=an}
 C {devices/lab_pin.sym} 1570 -350 0 1 {name=l56 lab=vdda}
+C {sky130_fd_pr/nfet_01v8.sym} 1050 -100 0 0 {name=MK1
+L=0.5
+W=5
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1070 -130 0 1 {name=l57 lab=fp}
+C {devices/lab_pin.sym} 1030 -100 0 0 {name=l58 lab=fp}
+C {devices/lab_pin.sym} 1070 -70 0 1 {name=l59 lab=vssa}
+C {devices/lab_pin.sym} 1070 -100 0 1 {name=l60 lab=vssa}
+C {sky130_fd_pr/nfet_01v8.sym} 1250 -100 0 0 {name=MK2
+L=0.5
+W=5
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1270 -130 0 1 {name=l61 lab=fn}
+C {devices/lab_pin.sym} 1230 -100 0 0 {name=l62 lab=fn}
+C {devices/lab_pin.sym} 1270 -70 0 1 {name=l63 lab=vssa}
+C {devices/lab_pin.sym} 1270 -100 0 1 {name=l64 lab=vssa}
