@@ -15,7 +15,7 @@ T {CMFB sink 12 uA, 126 um2 against flicker; the L 4 diode sets the gate, and W 
 T {nMOS cascode, 5 uA, short for a fast folding node} 560 -120 0 0 0.2 0.2 {}
 T {pMOS load about 5.6 uA; 4 um fingers follow the vbp diode's 8 um finger where 2 um ones did not} 1360 -620 0 0 0.2 0.2 {}
 T {LVT pMOS cascode, 5 uA, so vbpc clears vssa at ss cold} 1360 -370 0 0 0.2 0.2 {}
-T {fold clamps, off at the 0.26 V fold; under a large input they take the tail current that the sinks cannot, so the fold stays below 0.6 V and the pair out of triode, whose slow recovery raised the gain of a blocked tone} 1060 -120 0 0 0.2 0.2 {}
+T {fold clamps, the cascode's 2.5 um unit, off at the 0.26 V fold; under a large input they take the tail current that the sinks cannot, so the fold stays below 0.6 V and the pair out of triode, whose slow recovery raised the gain of a blocked tone} 1060 -120 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -360 -700 0 0 {name=p1 lab=vdda}
 C {devices/iopin.sym} -360 -670 0 0 {name=p2 lab=vssa}
 C {devices/ipin.sym} -360 -640 0 0 {name=p3 lab=inp}
