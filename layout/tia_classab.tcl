@@ -34,10 +34,11 @@ set ea_res_w          0.35
 set ea_res_segment    16.0
 set lag_cap_side      22.0
 set rz_w              1.41
-set rz_l              2.12
+set rz_l              8.48
 set rw_w              1.0
 set rw_l              20.0
 set cc_side           27.5
+set cc_columns        3
 
 # ------------------------------------------------------------------
 # Floorplan (um)
@@ -405,25 +406,37 @@ foreach {name res other bottom top_res top} {csp rsp gp sp rgp r3 csn rsn gn sn 
 # Compensation network
 # ------------------------------------------------------------------
 
-# The generator puts the array centre 0.6 um below and left of the box.
-# Its met3 reaches 29.96 um from the centre, and all its met4 straps end
-# 29.0 um above it. The top-plate straps are centred 16.01 um left and
-# 14.55 um right of the centre.
-set cc_half 29.96
+# The generator centres the array 0.6 um below the box and half a pitch
+# per column past the first, less 14.68 um, left of it. Columns sit
+# 30.56 um apart with a 1.2 um met3 gap between them. The met3 reaches
+# 14.68 um past the outer column centres and 28.5 um above and below the
+# centre, every met4 strap ends 29.0 um above it, and each top-plate strap
+# sits 0.73 um left of its column centre.
+set cc_pitch  30.56
+set cc_half   [expr {($cc_columns - 1) * $cc_pitch / 2 + 14.68}]
+set cc_half_y 29.96
 set cc_x [expr {max($row_end(n), $row_end(p)) + $cc_gap + $cc_half}]
-set cc_y [expr {$cc_half + 1.0}]
-at [expr {$cc_x + 0.6}] [expr {$cc_y + 0.6}]
-magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 cc w $cc_side l $cc_side nx 2 ny 2
+set cc_y [expr {$cc_half_y + 1.0}]
+at [expr {$cc_x + ($cc_columns - 1) * $cc_pitch / 2 - 14.68}] [expr {$cc_y + 0.6}]
+magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 cc w $cc_side l $cc_side nx $cc_columns ny 2
 
-# bottom plates joined through the middle gap, top plates by a bar above
-rect metal3 [expr {$cc_x - 0.6}] [expr {$cc_y - 28.5}] [expr {$cc_x + 0.6}] [expr {$cc_y + 28.5}]
+# bottom plates joined through the gaps, top plates by a bar above
+set gaps {}
+for {set k 1} {$k < $cc_columns} {incr k} {
+    set gap_x [expr {$cc_x + ($k - $cc_columns / 2.0) * $cc_pitch}]
+    lappend gaps $gap_x
+    rect metal3 [expr {$gap_x - 0.6}] [expr {$cc_y - 28.5}] [expr {$gap_x + 0.6}] [expr {$cc_y + 28.5}]
+}
 set top_y [expr {$cc_y + 29.75}]
-foreach dx {-16.01 14.55} {
-    rect metal4 [expr {$cc_x + $dx - 0.26}] [expr {$cc_y + 29.0}] \
-                [expr {$cc_x + $dx + 0.26}] [expr {$top_y + 0.25}]
+set straps {}
+for {set k 0} {$k < $cc_columns} {incr k} {
+    lappend straps [expr {$cc_x + ($k - ($cc_columns - 1) / 2.0) * $cc_pitch - 0.73}]
+}
+foreach x $straps {
+    rect metal4 [expr {$x - 0.26}] [expr {$cc_y + 29.0}] [expr {$x + 0.26}] [expr {$top_y + 0.25}]
 }
 set z_x [expr {$cc_x + $cc_half + 2.0}]
-rect metal4 [expr {$cc_x - 16.27}] [expr {$top_y - 0.25}] [expr {$z_x + 0.25}] [expr {$top_y + 0.25}]
+rect metal4 [expr {[lindex $straps 0] - 0.26}] [expr {$top_y - 0.25}] [expr {$z_x + 0.25}] [expr {$top_y + 0.25}]
 via3 $z_x $top_y
 via2 $z_x $top_y
 
@@ -436,7 +449,7 @@ via1 $z_x $rz_top
 rect metal2 [expr {$z_x - 0.15}] $rz_top [expr {$z_x + 0.15}] $top_y
 
 # RW, the loop break: met1 of d, rmetal1, met1 of out
-set a_x   $cc_x
+set a_x   [lindex $gaps 0]
 set out_x [expr {$cc_x + 2.0}]
 set rw_x  [expr {$out_x - $rw_l}]
 set half  [expr {$rw_w / 2}]

@@ -26,8 +26,10 @@ T {MN replica, 2 x 3 um at L=1.5, 9 um2 so Iq follows the ratio} 1490 320 0 0 0.
 T {12 x 1 um fingers, Iq 17 uA at tt, sources the 50 uA peak of low gain at 1 Vppd} 1940 -20 0 0 0.2 0.2 {}
 T {12 x 1 um fingers, Iq 17 uA at tt} 1940 320 0 0 0.2 0.2 {}
 T {output wire, the loop break of the stability testbench} 2120 100 0 0 0.2 0.2 {}
-T {Rz 1.5 squares at a drawn width, low for the local loop} 2320 100 0 0 0.2 0.2 {}
-T {Cc 6 pF, four 27.5 um MIM units} 2520 100 0 0 0.2 0.2 {}
+T {Rz 6 squares, 2.2 kohm, sets the Miller zero near 16 MHz in the left half plane
+longer unloads out and lifts the local loop crossover at ss cold} 2320 100 0 0 0.2 0.2 {}
+T {Cc 9.6 pF, six 27.5 um MIM units
+holds the low-gain crossover near 1.7 MHz at ff hot} 2520 100 0 0 0.2 0.2 {}
 T {hold ties a to vrab, wide for a small drop} 40 720 0 0 0.2 0.2 {}
 T {power-down gate clamps} 540 720 0 0 0.2 0.2 {}
 T {EA_N mirrors, 2 x 2 um at L=1, matched for Iq} 740 -20 0 0 0.2 0.2 {}
@@ -146,11 +148,11 @@ C {devices/lab_pin.sym} 1920 300 0 1 {name=l70 lab=vssa}
 C {sky130_fd_pr/res_generic_m1.sym} 2100 150 0 0 {name=RW W=1 L=20 model=res_generic_m1 mult=1}
 C {devices/lab_pin.sym} 2100 120 0 1 {name=l71 lab=d}
 C {devices/lab_pin.sym} 2100 180 0 1 {name=l72 lab=out}
-C {sky130_fd_pr/res_high_po.sym} 2300 150 0 0 {name=RZ W=1.41 L=2.12 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2300 150 0 0 {name=RZ W=1.41 L=8.48 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2300 120 0 1 {name=l73 lab=out}
 C {devices/lab_pin.sym} 2300 180 0 1 {name=l74 lab=z}
 C {devices/lab_pin.sym} 2280 150 0 0 {name=l75 lab=vssa}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2500 150 0 0 {name=CC model=cap_mim_m3_1 W=27.5 L=27.5 MF=4 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2500 150 0 0 {name=CC model=cap_mim_m3_1 W=27.5 L=27.5 MF=6 spiceprefix=X}
 C {devices/lab_pin.sym} 2500 120 0 1 {name=l76 lab=z}
 C {devices/lab_pin.sym} 2500 180 0 1 {name=l77 lab=a}
 C {sky130_fd_pr/nfet_01v8.sym} 0 700 0 0 {name=HN L=0.15 W=4 model=nfet_01v8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
