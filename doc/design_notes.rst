@@ -620,3 +620,84 @@ set-up now installs python3-numpy, python3-pytest and python3-matplotlib
 with apt and uses pip only for another interpreter that lacks them. The
 unit tests then passed with only the system's directories on PATH and an
 empty HOME (435 passed).
+
+39. In-band gain raised by a blocker through the folds
+======================================================
+
+A 1 uA tone at 50 kHz came out 1.09 dB higher under a 50 uA differential
+blocker at 2 MHz at tt, and 3.27 dB lower at ff, 85 C in the low-gain mode.
+The blocker swings the virtual ground by about 0.42 V, so the input pair
+steers its whole 20 uA tail into one folding node, while that node's sinks
+carry only 15.4 uA (9.9 uA of pair current and the 5.5 uA cascode branch).
+The nMOS cascode then turns off, the fold rises to the tail node and the
+steered pair device enters triode. The fold recovers slowly, and more
+slowly since the pair became W 360 and the sinks L 7, because the node
+carries much more capacitance. Under the blocker the pair's gm as the tone
+sees it falls from 182 uS to 11 uS with 27 degrees of lag, so the loop gain
+at 50 kHz falls about 17 times and that phase error becomes a gain error
+(a lag raises the tone, a lead lowers it). Injecting an ideal 6 uA into
+each cascode branch, so that the sinks exceed the tail, left -0.007 dB.
+These probes were decks run on the schematic core with sign-off's
+``.spiceinit`` in place, which changes the figure (+1.43 dB without it
+against +1.03 dB).
+
+Three repairs failed. Doubling the cascode current (MP W 16, MF W 13)
+removed the change but raised the low-gain input noise at ff, 85 C to
+2.117 pA/rtHz, over its 2 pA/rtHz, because the sinks and loads give about
+45 % of the noise. A 5 pF capacitor between the inputs, beside the clamps,
+cut the virtual-ground swing but took the low-gain differential phase
+margin at ff, 85 C from 49.34 to 46.19 degrees. A clamp from one fold to
+the other left +0.71 dB, because the fold still rose into pair triode.
+
+Each fold now has a diode-connected clamp to vssa (MK1 and MK2,
+nfet_01v8 W 5 L 0.5, the cascode's unit). It is off at the 0.26 V of a
+listening fold and takes the tail current that the sinks cannot, so the
+fold stays below 0.6 V and the pair out of triode. On the extracted core
+the tone change is +0.25 dB at tt, +0.31 dB at ss, -40 C and +0.07 dB at
+ff, 85 C in the default mode, and +0.12, +0.26 and -0.35 dB in the low-gain
+mode, with the output offset moving by at most 0.43 mV (``signoff sim
+signoff/tia.toml blocker``, commit b2c6df6). The clamps moved the low-gain
+margin at ff, 85 C by 0.004 degrees and the input noise by less than
+0.1 %. The rest of the change comes from the cascode still cutting off,
+because the fold slews unevenly (5.5 uA one way, 9.9 uA the other). More
+cascode current removes it at a cost in noise, and a higher fold voltage,
+which would let the sinks run at a lower gm/I, was not tried.
+
+40. Low-gain loop under 50 degrees with mismatch
+================================================
+
+In the low-gain mode at ff, 85 C the differential loop had 50.63 degrees
+nominal and 45.91 to 54.08 degrees over 30 mismatch samples on the
+extracted core (12 of 30 under 50), with its gain margin down to 9.72 dB,
+and 49.76 degrees with both supplies at 1.62 V. The nulling resistor was
+about 1.5 squares, far below 1/gm of the output stage, so the Miller zero
+sat low, and the low-gain network raises the feedback factor at high
+frequency, which moves the crossover (2.4 MHz) up towards the output
+stage's local loop, which mismatch moves.
+
+A longer Rz alone did not hold both corners. Four times longer (8.48 um)
+gave 51.80 to 58.24 degrees at ff, 85 C in the low-gain mode, and six times
+longer (12.72 um) 55.55 to 58.52 degrees there, but at ss, -40 C the latter
+fell to 48.42 degrees over 30 samples in the default mode and to 48.11 in
+the low-gain mode. Rz also isolates `out` from the load of Cc and `a`, so
+the local loop gains about 2 dB at high frequency and its crossover at
+ss, -40 C moves from 12.2 to 15 MHz, where the error amplifiers' gate poles
+take the phase. Rz three times longer with six Cc units left 53.16 degrees
+at ff, 85 C.
+
+Cc is now six 27.5 um MIM units (9.6 pF, from 6.4 pF), drawn as a 3 by 2
+array, which lowers the low-gain crossover at ff, 85 C from 2.40 to
+1.70 MHz, and Rz is four times longer (W 1.41, L 8.48, about 2.2 kohm).
+Over 30 samples on the extracted core the differential margin is 54.47 to
+62.04 degrees at ss, -40 C and 62.54 to 68.38 at ff, 85 C in the default
+mode, and 54.06 to 58.57 and 55.14 to 63.02 degrees in the low-gain mode,
+with the gain margin 12.73 dB or more. At ff, 85 C with both supplies at
+1.62 V the low-gain margin is 59.86 degrees, and 54.92 and 63.78 degrees
+with the passives crossed. So the aim of 55 degrees with mismatch is missed
+by about one degree at ss, -40 C. The larger Cc costs about 3.4 dB of loop
+gain at 2 MHz, which lowered the blocker's tone change at tt from 1.09 to
+0.68 dB before the fold clamps of design note 39 landed. The core grew from
+68,967 to 81,724 um^2, because each class-AB cell is one MIM column wider.
+These figures are from ``signoff sim signoff/tia.toml stability`` and
+``stability_crossed`` on the extracted core at commit dcec898, before the
+fold clamps were merged.

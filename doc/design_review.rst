@@ -12,8 +12,9 @@ They worked concrete cases through it by hand and with small models, and the
 plan was fixed before any cell was drawn. A second reading of the plan added
 cases R1 and R2, and a review of the first transistor-level circuit, with
 single benches run at single corners, added DR13 to DR16. A review of the
-drawn core, the model and the sequencer's sign-off added DR17 to DR21. The
-table below keeps each finding with its failing case,
+drawn core, the model and the sequencer's sign-off added DR17 to DR21, and
+a review of the low-gain mode, with single benches on the extracted core,
+added DR22 to DR25. The table below keeps each finding with its failing case,
 its severity, the fix and the test or run of this project that covers it.
 Rows and benches named here are in ``signoff/tia.toml``.
 
@@ -211,6 +212,50 @@ Rows and benches named here are in ``signoff/tia.toml``.
        ``layout/tia_fc.tcl``, as the input pair has.
      - ``signoff run signoff/core.toml`` (DRC, LVS) and the offset rows on
        the extracted core.
+   * - DR22
+     - high
+     - In the low-gain mode at ff_hot the differential loop falls to 46.3
+       degrees over 30 mismatch samples (10 of 30 under 50) and its gain
+       margin to 9.72 dB. No stability row drew mismatch in the low-gain
+       mode or at ff_hot.
+     - Cc of six 27.5 um MIM units (9.6 pF), which lowers the low-gain
+       crossover at ff_hot from 2.4 to 1.7 MHz, and Rz four times longer
+       (about 2.2 kohm), drawn (design note 40). Rz six times longer alone
+       lost the margin at ss_cold.
+     - Rows ``dm_phase_margin_mismatch``, ``cm_phase_margin_mismatch`` and
+       ``dm_gain_margin_mismatch`` (30 samples, ss_cold and ff_hot) and
+       their ``_lo`` rows in the low-gain mode, the ``_lo_low_supply``
+       rows at ff_hot with vdda and vccd at 1.62 V, and the
+       ``_crossed_lo`` rows on the crossed resistor and MIM sections.
+   * - DR23
+     - medium
+     - A 1 uA tone at 50 kHz comes out 1.09 dB higher under a 50 uA
+       differential blocker at 2 MHz, and the output offset moves by
+       2.07 mV.
+     - The blocker steered the whole tail current into one fold, whose
+       sinks could not take it, so the fold rose and the pair entered
+       triode and recovered late. A diode-connected clamp on each fold
+       (MK1, MK2 in ``tia_fc``) takes that current (design note 39).
+     - ``blocker`` bench, rows ``blocker_tone`` and ``blocker_tone_lo``
+       (tone change within 0.5 dB) at every corner, with the offset shift
+       printed beside them.
+   * - DR24
+     - medium
+     - The bias block and the feedback networks were simulated without
+       wire loads, and each 10 pF MIM of the feedback network was a single
+       70.7 um square that the kit's generator cannot draw.
+     - Both schematics carry estimated wire loads with their reasons. Each
+       10 pF is a 3 by 3 array of 23.45 um units with its bottom plates on
+       the output and their 89 fF to substrate in place (design note 37).
+     - The low-gain stability rows above, run with these loads.
+   * - DR25
+     - low
+     - ``tools/setup`` stopped at ``pip install`` where ``python3`` is the
+       distribution's, which refuses pip (PEP 668).
+     - NumPy, pytest and matplotlib come from the distribution's packages;
+       pip serves only another python3 first on PATH (design note 38).
+     - ``.ci/run`` from a clean clone with an empty HOME and only the
+       system's directories on PATH, and with the usual PATH.
    * - R1
      - high
      - A slow pole on `cmfb` or at the first stage is hidden from a break at
