@@ -26,8 +26,11 @@ error amplifiers drive the output devices, set their quiescent current by a
 replica ratio, keep the idle device conducting while the other pushes and
 lower the output resistance by their loop gain. A lag branch across each
 error-amplifier resistor lowers that gain above about 1.3 MHz, for the
-margin of the stage's local loop. Miller compensation uses a
-MIM capacitor with a nulling resistor. Resistive averaging common-mode
+margin of the stage's local loop. Miller compensation uses 9.6 pF
+of MIM capacitance with a 2.2 kohm nulling resistor. A diode-connected clamp
+on each folding node takes the tail current that the folding sinks cannot
+when a strong blocker steers the input pair, so the pair stays out of
+triode and an in-band tone keeps its gain. Resistive averaging common-mode
 feedback holds both outputs at `vcm`, and each side closes its loop through
 40 kohm of res_high_po in parallel with 10 pF of cap_mim_m3_1.
 

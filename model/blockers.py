@@ -11,6 +11,7 @@ writes the generated record and its plot.
 """
 
 import argparse
+import functools
 import math
 import os
 import re
@@ -203,6 +204,8 @@ def mhz(value):
     return f"{value / 1e6:g}"
 
 
+# taken once, before the plot and the record are written
+@functools.lru_cache(maxsize=1)
 def commit():
     try:
         head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=sim.ROOT, text=True,
@@ -423,6 +426,7 @@ def main():
     parser.add_argument("--record", required=True)
     parser.add_argument("--plot", required=True)
     arguments = parser.parse_args()
+    commit()
     start = time.monotonic()
     folder = Path(arguments.run) / "spec" / "model" / "tt"
     try:

@@ -12,7 +12,10 @@ gives 20 kohm (86 dBohm) for strong signals.
 The amplifier is a two-stage Miller design. A pMOS-input folded cascode
 drives a class-AB common-source output stage on each side, whose two error
 amplifiers set the quiescent current by replica ratio, hold off crossover
-distortion and lower the output resistance by their loop gain. Resistive
+distortion and lower the output resistance by their loop gain. Miller
+compensation uses 9.6 pF of MIM capacitance with a 2.2 kohm nulling
+resistor, and a diode-connected clamp on each folding node keeps the input
+pair out of triode when a strong blocker steers it. Resistive
 averaging common-mode feedback holds the outputs at the bench voltage `vcm`,
 and a 40 kohm res_high_po in parallel with 10 pF of cap_mim_m3_1 closes the
 loop on each side. In the low-gain mode an nMOS switch at the input end of
