@@ -41,6 +41,7 @@ BENCHES = {
                                   "supplies from the layout"),
     "stability_crossed": (EXTRACTED, "command bench on the cells tia_bias, tia_core and tia_fbnet"),
     "psrr":           (EXTRACTED, "command bench on the cells tia_bias, tia_core and tia_fbnet"),
+    "blocker":        (EXTRACTED, "command bench on the cells tia_bias, tia_core and tia_fbnet"),
     "input_range":    (EXTRACTED, "command bench on the cells tia_bias, tia_core and tia_fbnet"),
     "gain_step":      (EXTRACTED, "deck bench whose macro instantiates tia_core, which sign-off "
                                   "supplies from the layout"),
