@@ -102,7 +102,7 @@ mismatch-records: setup all
 	    "Seed 1, 100 samples=$(OFFSET_100)=build/records/offset_100/spec/table.md"
 
 # Blocker and linearity sweeps on the model fitted at tt, with one case on
-# transistors; about 3 minutes on one core.
+# transistors; about 5 minutes, mostly on one core.
 BLOCKER_RUN := build/blocker/model_tt
 
 blocker-sweeps: setup all

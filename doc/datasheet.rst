@@ -216,23 +216,23 @@ corners, which is generated from the same run.
      - dBohm
      - extracted layout
    * - -3 dB bandwidth
-     - 350
-     - 446
-     - 606
+     - 352
+     - 453
+     - 616
      - >= 250
      - kHz
      - extracted layout
    * - Input current noise at 100 kHz
      - 0.48
      - 0.57
-     - 0.68
+     - 0.69
      - <= 1
      - pA/rtHz
      - extracted layout
    * - THD at 1 Vppd, 50 kHz
-     - -96.8
-     - -90.4
-     - -80.3
+     - -97.9
+     - -88.7
+     - -77.3
      - <= -46
      - dB
      - extracted layout
@@ -244,51 +244,51 @@ corners, which is generated from the same run.
      - uW
      - extracted layout, tt only
    * - Transimpedance of the whole macro after its own wake-up
-     - 97.03
-     - 98.01
+     - 97.04
+     - 98.02
      - 98.76
      - 95 to 100
      - dBohm
      - extracted layout
    * - Differential phase margin
-     - 57.8
-     - 62.4
-     - 62.4
+     - 57.2
+     - 64.4
+     - 66.7
      - >= 50
      - deg
      - extracted layout
    * - Common-mode phase margin
-     - 69.3
-     - 73.2
-     - 75.0
+     - 66.5
+     - 71.0
+     - 73.3
      - >= 50
      - deg
      - extracted layout
    * - Differential gain margin
-     - 13.8
-     - 14.4
-     - 15.2
+     - 13.9
+     - 17.8
+     - 18.6
      - >= 10
      - dB
      - extracted layout
    * - Common-mode gain margin
-     - 17.6
-     - 20.7
-     - 23.2
+     - 16.8
+     - 19.9
+     - 22.4
      - >= 10
      - dB
      - extracted layout
    * - Common-mode phase margin, loop broken on the cmfb net
-     - 54.2
-     - 57.8
-     - 61.8
+     - 67.5
+     - 71.2
+     - 75.2
      - >= 50
      - deg
      - schematic
    * - Open-loop HD3 of one output stage at 33 uA peak
-     - -49.4
-     - -43.9
-     - -38.0
+     - -46.8
+     - -46.8
+     - -37.8
      - <= -32
      - dB
      - schematic
@@ -300,12 +300,16 @@ corners, which is generated from the same run.
      - mV
      - extracted layout
 
-The stretch row for THD (-55 dB) is met at every corner, with -80.3 dB at
+The stretch row for THD (-55 dB) is met at every corner, with -77.3 dB at
 ff_hot as its worst value. The phase and gain margins come from loop breaks
 at the output wire of each class-AB stage and at the core's inputs, and the
-worst margin of each mode is given. The cmfb net lies inside the drawn core,
-where no source can be placed in series, so that break and the open-loop
-HD3 of one output stage are simulated on the schematic cells.
+worst margin of each mode is given. With the resistors and MIM capacitors
+crossed (the kit's res_high__cap_low at ss_cold and res_low__cap_high at
+ff_hot), the differential loop keeps at least 56.5 degrees and 13.5 dB and
+the common-mode loop 65.4 degrees and 16.2 dB (run R1). The cmfb net lies
+inside the drawn core, where no source can be placed in series, so that
+break and the open-loop HD3 of one output stage are simulated on the
+schematic cells.
 
 .. figure:: figures/transimpedance.png
 
@@ -326,7 +330,8 @@ ripple that reaches the common-mode and the differential output, with no
 input signal (run R1). The bench's reference current comes from a mirror on
 vdda and moves with the ripple, as a reference that the chip makes from
 vdda would. A matched circuit has no differential output from the ripple,
-so that figure comes from 30 mismatch samples at each corner.
+so that figure comes from 30 mismatch samples at each corner, with the mean
+of the tt samples as its typical value.
 
 .. list-table::
    :header-rows: 1
@@ -340,30 +345,30 @@ so that figure comes from 30 mismatch samples at each corner.
      - Unit
      - Source
    * - Common-mode rejection of vdda at 10 kHz
-     - 29.0
+     - 30.2
      - 31.2
-     - 40.5
+     - 39.5
      - >= 20
      - dB
      - extracted layout
    * - Common-mode rejection of vdda at 1 MHz
-     - 13.4
-     - 16.5
-     - 18.7
+     - 10.2
+     - 12.3
+     - 14.6
      - none
      - dB
      - extracted layout
    * - Differential rejection of vdda at 10 kHz, 30 samples
      - 52.7
-     - 66.4
-     - 100.9
+     - 63.8
+     - 80.3
      - >= 40
      - dB
      - extracted layout
    * - Differential rejection of vdda at 1 MHz, 30 samples
-     - 35.8
-     -
-     - 71.8
+     - 33.5
+     - 48.6
+     - 70.1
      - none
      - dB
      - extracted layout
@@ -402,9 +407,9 @@ default mode.
      - dBohm
      - extracted layout
    * - -3 dB bandwidth
-     - 733
-     - 1004
-     - 1760
+     - 710
+     - 964
+     - 1501
      - >= 250
      - kHz
      - extracted layout
@@ -416,85 +421,163 @@ default mode.
      - dB
      - extracted layout
    * - Input current noise at 100 kHz
-     - 1.26
-     - 1.55
-     - 1.93
+     - 1.27
+     - 1.56
+     - 1.94
      - <= 2
      - pA/rtHz
      - extracted layout
    * - THD at 1 Vppd, 50 kHz
-     - -92.0
-     - -84.5
-     - -68.1
+     - -90.9
+     - -82.0
+     - -64.7
      - <= -46
      - dB
      - extracted layout
    * - Differential phase margin
-     - 51.0
-     - 54.8
-     - 54.8
+     - 55.9
+     - 60.5
+     - 60.8
      - >= 50
      - deg
      - extracted layout
    * - Common-mode phase margin
-     - 72.5
-     - 75.2
-     - 75.3
+     - 69.5
+     - 72.9
+     - 74.1
      - >= 50
      - deg
      - extracted layout
    * - Differential gain margin
-     - 10.9
-     - 11.9
-     - 13.0
+     - 15.0
+     - 18.5
+     - 18.5
      - >= 10
      - dB
      - extracted layout
    * - Common-mode gain margin
-     - 19.9
-     - 23.0
-     - 25.5
+     - 19.0
+     - 22.1
+     - 24.6
      - >= 10
      - dB
      - extracted layout
    * - Settling to 1 % after `gain_lo` rises, 5 uA input
-     - 0.43
-     - 0.67
-     - 0.94
+     - 0.62
+     - 0.84
+     - 0.84
      - <= 10
      - us
      - extracted layout
    * - Settling to 1 % after `gain_lo` falls, 5 uA input
-     - 1.20
-     - 1.61
-     - 2.03
+     - 1.03
+     - 1.50
+     - 1.96
      - <= 10
      - us
      - extracted layout
    * - Model bandwidth against the circuit
-     - 0.13
-     - 0.13
-     - 0.24
+     - 0.11
+     - 0.11
+     - 0.27
      - <= 10
      - %
      - model and extracted layout
 
-Every low-gain row is met at every corner. The differential margins at
-ff_hot are the closest to their limits, 1.0 degree and 0.9 dB inside them.
+Every low-gain row is met at every corner. The input noise at ff_hot is the
+closest to its limit, 1.94 against 2 pA/rtHz. The least loop margins are
+those of the differential loop at ss_cold, 5.9 degrees and 5.0 dB above
+their limits.
 
 The gain-change bench drives the macro through its own wake-up with a
 5 uA differential input, raises `gain_lo` at 15 us, once the output has
 settled, and lowers it at 30 us. Each change is timed from the pin's edge
 until the differential output stays within 1 % of its new final value.
 
+The low-gain loop margins are also held with 30 mismatch samples at ss_cold
+and ff_hot, at ff_hot with vdda and vccd at 1.62 V, and with the resistors
+and MIM capacitors crossed as in section 5. The table gives these rows of
+run R1, on the extracted layout, as the least and greatest value over the
+samples and as the single value of the other cases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 14 14 12 14
+
+   * - Figure, low gain
+     - ss_cold
+     - ff_hot
+     - Limit
+     - Unit
+   * - Differential phase margin, 30 samples
+     - 53.7 to 57.9
+     - 57.7 to 63.1
+     - >= 50
+     - deg
+   * - Common-mode phase margin, 30 samples
+     - 67.9 to 71.2
+     - 73.1 to 75.0
+     - >= 50
+     - deg
+   * - Differential gain margin, 30 samples
+     - 13.4 to 16.7
+     - 14.6 to 17.4
+     - >= 10
+     - dB
+   * - Differential phase margin, vdda and vccd at 1.62 V
+     -
+     - 59.8
+     - >= 50
+     - deg
+   * - Common-mode phase margin, vdda and vccd at 1.62 V
+     -
+     - 74.0
+     - >= 50
+     - deg
+   * - Differential gain margin, vdda and vccd at 1.62 V
+     -
+     - 15.6
+     - >= 10
+     - dB
+   * - Common-mode gain margin, vdda and vccd at 1.62 V
+     -
+     - 25.0
+     - >= 10
+     - dB
+   * - Differential phase margin, passives crossed
+     - 54.9
+     - 63.8
+     - >= 50
+     - deg
+   * - Common-mode phase margin, passives crossed
+     - 69.0
+     - 74.6
+     - >= 50
+     - deg
+   * - Differential gain margin, passives crossed
+     - 14.8
+     - 16.3
+     - >= 10
+     - dB
+   * - Common-mode gain margin, passives crossed
+     - 18.6
+     - 25.1
+     - >= 10
+     - dB
+
+The worst mismatch sample, at ss_cold, keeps 3.7 degrees and 3.4 dB above
+the limits. The common-mode gain margin is not drawn with mismatch, and
+both supplies at 1.62 V are combined with ff_hot in this mode only.
+
 7. Input range
 ==============
 
 The input range is the largest 50 kHz differential input current, in peak
 amplitude, for which the THD stays at or below -46 dB and the gain within
-1 % of its small-signal value, at that level and every level below it. The
-drive is swept in 1 dB steps, so each figure is a step of the sweep and not
-an interpolation. The figures come from run R5, on the extracted layout,
+1 % of its small-signal value, at that level and every lower level of the
+sweep. The drive is swept in 1 dB steps from half to 3.16 times the drive
+for 1 Vppd, so each figure is a step of the sweep and not an
+interpolation. The figures come from run R5, on the extracted layout,
 and are recorded in the gainwake-tia input range records with the limit of
 each test.
 
@@ -510,7 +593,7 @@ each test.
      - 12.9
      - 12.5
    * - 20 kohm, `gain_lo` high
-     - 44.6
+     - 44.5
      - 45.6
      - 35.5
 
@@ -553,15 +636,15 @@ ahead of a clock edge.
      - us
      - RTL (4 to 5 cycles)
    * - Differential output within 1 % of its final value
-     - 4.03
-     - 4.44
-     - 4.78
+     - 3.93
+     - 4.41
+     - 5.00
      - us
      - extracted layout
    * - Same, over 30 mismatch samples at ss_cold
-     - 4.70
+     - 4.92
      -
-     - 4.85
+     - 5.10
      - us
      - extracted layout
    * - `ready` rises
@@ -577,16 +660,16 @@ ahead of a clock edge.
      - us
      - RTL (16 to 17 cycles)
    * - `ready` after the settled output
-     - 3.47
-     - 3.81
-     - 4.23
+     - 3.25
+     - 3.84
+     - 4.32
      - us
      - extracted layout
 
 The limit of the specification is 10 us for both the settled output and
 `ready`, with `ready` never ahead of the settled output. A wake-up with both
-outputs and inputs starting at vdda settles within 4.64 us, and one whose
-`enable` is dropped 2 us in and raised again within 4.76 us of the second
+outputs and inputs starting at vdda settles within 4.93 us, and one whose
+`enable` is dropped 2 us in and raised again within 4.98 us of the second
 edge (run R1). `enable` low or `rst_n` low clears every register at once,
 with or without a clock, and `ready`, `bias_en` and `startup` fall within a
 few nanoseconds. The clock may stop while `enable` is low.
@@ -633,8 +716,10 @@ Mismatch is simulated with the kit's statistical models and fixed seeds, on
 class-AB output devices stays inside 6 to 24 uA in every sample, and the
 untrimmed output offset meets the stretch row of 10 mV (3 sigma) at every
 corner. No trim exists. The loop margins are drawn with mismatch at ss_cold,
-the corner with the least margin, where both stay above 50 degrees in every
-sample.
+where the output stage's local loop has its least margin, and at ff_hot,
+where the main loop crosses over highest, in both gain modes. Every sample
+keeps both loops above 50 degrees and the differential gain margin above
+10 dB.
 
 .. list-table::
    :header-rows: 1
@@ -646,30 +731,51 @@ sample.
      - ff_hot
      - Unit
    * - Output-device Iq, least and greatest
-     - 13.1 to 21.2
-     - 10.8 to 21.1
-     - 15.1 to 21.9
+     - 13.7 to 20.7
+     - 11.3 to 20.1
+     - 15.8 to 21.7
      - uA
    * - Output offset, mean less and plus 3 sigma
-     - -3.64 to 3.49
-     - -3.66 to 3.46
-     - -3.70 to 3.58
+     - -3.45 to 3.59
+     - -3.47 to 3.59
+     - -3.49 to 3.67
      - mV
    * - Differential phase margin, least and greatest
      -
-     - 56.0 to 59.6
-     -
+     - 53.9 to 60.6
+     - 64.5 to 68.4
      - deg
    * - Common-mode phase margin, least and greatest
      -
-     - 65.7 to 72.4
-     -
+     - 64.1 to 69.2
+     - 72.9 to 73.9
      - deg
+   * - Differential gain margin, least and greatest
+     -
+     - 12.3 to 15.6
+     - 17.4 to 19.8
+     - dB
+   * - Differential phase margin, low gain, least and greatest
+     -
+     - 53.7 to 57.9
+     - 57.7 to 63.1
+     - deg
+   * - Common-mode phase margin, low gain, least and greatest
+     -
+     - 67.9 to 71.2
+     - 73.1 to 75.0
+     - deg
+   * - Differential gain margin, low gain, least and greatest
+     -
+     - 13.4 to 16.7
+     - 14.6 to 17.4
+     - dB
 
 A second seed and 100 samples at ss_cold are recorded in the gainwake-tia
-mismatch records, made by ``make mismatch-records`` at commit c30184c on the
-core as it was first drawn. They were not run again after the resizes of
-this release.
+mismatch records, made by ``make mismatch-records`` at commit 18da616, whose
+circuit is that of run R1. With the second seed the offset is -3.19 to
+3.49 mV (3 sigma) and the output-device Iq 10.8 to 20.9 uA, and with
+100 samples -3.58 to 3.55 mV and 9.8 to 21.0 uA.
 
 .. figure:: figures/output_iq.png
 
@@ -703,79 +809,136 @@ with the closed-loop TIA on transistors (run R1).
      - ff_hot model
      - ff_hot circuit
    * - -3 dB bandwidth (kHz)
-     - 445.6
-     - 445.5
-     - 349.9
-     - 349.9
-     - 606.1
-     - 606.0
+     - 453.5
+     - 453.0
+     - 352.8
+     - 352.5
+     - 616.3
+     - 615.7
    * - Bandwidth error (%), limit 10
-     - 0.011
+     - 0.112
      -
-     - 0.009
+     - 0.094
      -
-     - 0.008
+     - 0.098
      -
    * - Transimpedance at 2 MHz (dBohm)
-     - 83.83
-     - 83.84
-     - 82.53
-     - 82.54
-     - 85.16
-     - 85.17
+     - 81.23
+     - 81.28
+     - 79.93
+     - 79.97
+     - 82.49
+     - 82.56
    * - Transimpedance error at 2 MHz (%), limit 10
-     - 0.13
+     - 0.61
      -
-     - 0.11
+     - 0.50
      -
-     - 0.14
+     - 0.73
      -
    * - Low-gain -3 dB bandwidth (kHz)
-     - 1005
-     - 1004
-     - 734
-     - 733
-     - 1756
-     - 1760
+     - 965
+     - 964
+     - 711
+     - 710
+     - 1497
+     - 1501
    * - Low-gain bandwidth error (%), limit 10
-     - 0.13
+     - 0.11
      -
      - 0.24
      -
-     - 0.20
+     - 0.27
      -
    * - Noise at 100 kHz (pA/rtHz)
-     - 0.573
-     - 0.573
-     - 0.479
-     - 0.479
-     - 0.683
-     - 0.683
+     - 0.574
+     - 0.574
+     - 0.480
+     - 0.480
+     - 0.685
+     - 0.686
    * - THD at 1 Vppd, 50 kHz (dB)
-     - -90.8
-     - -90.4
-     - -97.3
-     - -96.8
-     - -81.5
-     - -80.3
+     - -89.1
+     - -88.7
+     - -98.5
+     - -97.9
+     - -78.5
+     - -77.3
 
 The circuit columns come from the extracted layout. The transimpedance error
 at 2 MHz is the relative difference of the two magnitudes. There the
 amplifier's own gain sets the transimpedance, so a model with
 half the fitted gm1 or gm2 misses the row (design note 24). The model's THD
-is 0.4 to 1.1 dB lower than the circuit's. The model takes the common mode
-as held, so it has no even-order products or common-mode shifts. The fitted
+is 0.5 to 1.2 dB lower than the circuit's. The model takes the common mode
+as held, so it has no even-order products or common-mode shifts. At tt the
+fit gives 9.59 pF for Cc and 2230 ohm for Rz. Over the corners the fitted
 lag pair lies at 0.54 to 0.79 MHz (pole) and 0.93 to 1.38 MHz (zero).
 
-Out-of-band blockers were swept on the model fitted at tt, from 0.5 to
-20 MHz and from 1 to 100 uA of differential current (run R4). The in-band
-gain moves by less than 1 dB except for blockers of 50 uA or more at
-0.5 MHz, 70 uA or more at 0.7 MHz and 100 uA at 1 MHz, where the output
-clips. One case on transistors, a 20 uA blocker at 1 MHz, changed the
-in-band gain by 0.50 dB against 0.23 dB in the model. The sweeps, the intermodulation of two
-blockers and the linearity over output level are recorded in the
-gainwake-tia blocker records. Those records are too long for CI and come
-from the model.
+11.1 In-band tone under a blocker
+---------------------------------
+
+A strong out-of-band blocker must leave the gain of an in-band tone in
+place. The sign-off blocker bench drives a 1 uA differential tone at 50 kHz
+with and without a 50 uA differential blocker at 2 MHz, and compares the
+tone at the output over the last 40 us of 50 us. The table gives the
+change of the tone and the shift of the mean differential output from
+run R1, on the extracted layout.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 10 10 10 14 16
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+     - Limit
+     - Unit
+   * - Tone change, 80 kohm
+     - 0.23
+     - 0.28
+     - 0.05
+     - -0.5 to 0.5
+     - dB
+   * - Output offset shift, 80 kohm
+     - 0.31
+     - 0.40
+     - 0.24
+     - none
+     - mV
+   * - Tone change, 20 kohm
+     - 0.11
+     - 0.23
+     - -0.34
+     - -0.5 to 0.5
+     - dB
+   * - Output offset shift, 20 kohm
+     - 0.26
+     - 0.29
+     - 0.21
+     - none
+     - mV
+
+Before the fold clamps were added the tone rose 1.09 dB at tt in the
+default mode (design note 39). The bench is run on the nominal circuit
+only, with no mismatch samples.
+
+Out-of-band blockers were swept on the model fitted at tt, with a 0.2 uA
+tone at 100 kHz and blockers from 0.5 to 20 MHz and from 1 to 100 uA of
+differential current (run R4). The in-band gain moves by more than 1 dB at
+9 of the 110 points, for blockers of 50 uA or more at 0.5 and 0.7 MHz,
+70 uA or more at 1 MHz and 100 uA at 1.5 MHz. At those points the output
+clips, and the blocker's own output is less than a quarter of its linear
+value. At every other point the gain moves by 0.52 dB or less. The same run
+also takes the sign-off bench's case at tt on transistors, with the
+extracted layout, and on the model. The tone rises 0.23 dB on transistors,
+as in run R1, and 0.05 dB in the model, with a blocker output of 0.197 V
+against 0.186 V. The model lumps the first stage into one node and so
+leaves out the folding nodes, where design note 39 places the cause of the
+change. The sweeps, the intermodulation of two blockers and the linearity
+over output level are recorded in the gainwake-tia blocker records. Those
+records are too long for CI and come from the model, apart from the one
+transistor-level case.
 
 .. figure:: blocker_sweeps.png
 
@@ -831,28 +994,39 @@ nearest are used. The results of run R1 follow.
 The amplifier core (folded cascode, both class-AB stages and the CMFB) is
 drawn in Magic from the kit's device generators. The input pair, the
 folding sinks and the pMOS loads are placed common-centroid with end
-dummies. The core measures 330.4 x 208.7 um (68,967 um^2), has zero DRC
-errors and matches its schematic in LVS with 88 devices and 18 ports
-(run R2). The bias block and the feedback networks, the low-gain switch and
-its components included, are not drawn in this release, so their area is
-not included.
+dummies. Cc is drawn as a 3 x 2 array of 27.5 um MIM units on each side,
+and each folding node carries its own clamp device. The core measures
+391.6 x 208.7 um (81,724 um^2), has zero DRC errors with Magic's rules and
+with the kit's KLayout deck, and matches its schematic in LVS with
+90 devices and 18 ports (run R2). It grew from 330.4 x 208.7 um
+(68,967 um^2) because each class-AB cell is one MIM column wider. With the
+extracted core the bandwidth is 352 kHz at ss_cold, 453 kHz at tt and
+616 kHz at ff_hot, as in run R1, and a crossed unit of the input pair
+planted in the layout is caught by LVS. The run does not check antenna
+rules, and its extraction holds wiring capacitance (2528 fF) but no wiring
+resistance. The bias block and the feedback networks, the low-gain switch
+and its components included, are not drawn in this release, so their area
+is not included.
 
 .. figure:: tia_core_layout.png
 
    Drawn amplifier core, from the GDS that sign-off writes when it extracts
-   the core (``make layout-picture`` at commit 1c3aa54).
+   the core (``make layout-picture`` at commit 96453c6).
 
 14. Limits out of reach
 =======================
 
-Every row of the specification and every project row, the low-gain rows
-included, is met at every corner it is held at, including both stretch
-rows. No limit is out of reach.
+Every row of the specification and every project row, the low-gain and
+blocker rows included, is met at every corner it is held at, including both
+stretch rows. Run R1 meets 71 of 71 rows and run R2 its one row. No limit
+is out of reach.
 
 15. Runs
 ========
 
-The figures of this datasheet come from the runs below.
+The figures of this datasheet come from the runs below. Commit 18da616
+changes no netlist, layout or bench of 96453c6, so runs R3 to R5 simulate
+the circuit of run R1.
 
 .. list-table::
    :header-rows: 1
@@ -863,20 +1037,21 @@ The figures of this datasheet come from the runs below.
      - Commit and contents
    * - R1
      - ``signoff run signoff/tia.toml``
-     - ac74244: every row at every corner in both gain modes, extracted
-       core, with the model, the sequencer's testbench, the flow and the
-       planted faults
+     - 96453c6: all 71 rows at every corner in both gain modes, mismatch
+       samples included, on the extracted core (the cmfb break and the
+       output-stage HD3 on the schematic), with the model, the sequencer's
+       testbench, the flow and 4 planted faults, all caught
    * - R2
      - ``signoff run signoff/core.toml``
-     - 1c3aa54: DRC, LVS, area and bandwidth of the drawn core, which has
-       not changed since
+     - 96453c6: DRC (Magic and KLayout), LVS, area and bandwidth of the
+       drawn core, and 1 planted layout fault, caught
    * - R3
      - ``make datasheet-plots``
-     - 3998e3d: the plots of sections 5, 8 and 10, listed in the
+     - 18da616: the plots of sections 5, 8 and 10, listed in the
        gainwake-tia datasheet figures
    * - R4
      - ``make blocker-sweeps``
-     - 3ff4bf9: the blocker records and their plot
+     - 18da616: the blocker records and their plot
    * - R5
      - ``make input-range``
-     - 1c3aa54: the input range records of section 7
+     - 18da616: the input range records of section 7

@@ -662,6 +662,11 @@ margin at ff, 85 C by 0.004 degrees and the input noise by less than
 because the fold slews unevenly (5.5 uA one way, 9.9 uA the other). More
 cascode current removes it at a cost in noise, and a higher fold voltage,
 which would let the sinks run at a lower gm/I, was not tried.
+With the compensation of design note 40 merged as well, the whole sign-off
+run at commit 96453c6 gives +0.23, +0.28 and +0.05 dB in the default mode
+and +0.11, +0.23 and -0.34 dB in the low-gain mode at tt, ss, -40 C and
+ff, 85 C, with the offset moving by 0.21 to 0.40 mV (extracted core, rows
+``blocker_tone`` and ``blocker_tone_lo``).
 
 40. Low-gain loop under 50 degrees with mismatch
 ================================================
@@ -701,3 +706,6 @@ gain at 2 MHz, which lowered the blocker's tone change at tt from 1.09 to
 These figures are from ``signoff sim signoff/tia.toml stability`` and
 ``stability_crossed`` on the extracted core at commit dcec898, before the
 fold clamps were merged.
+In the whole sign-off run at commit 96453c6, with the clamps in place, the
+least differential margin over 30 samples is 53.89 degrees at ss, -40 C in
+the default mode and 53.68 in the low-gain mode.

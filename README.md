@@ -65,7 +65,7 @@ share the 1.62 to 1.98 V range.
 Each row is simulated at the three corners of the specification (tt 1.8 V
 27 C; ss 1.62 V -40 C, resistors and capacitors high; ff 1.98 V 85 C, low).
 Every figure below comes from the sign-off run `signoff run
-signoff/tia.toml` of commit ac74244, which ends SIGNOFF PASS. In that run
+signoff/tia.toml` of commit 96453c6, which ends SIGNOFF PASS. In that run
 the amplifier core is the netlist that sign-off extracts from the drawn
 layout (capacitance only), and the bias block and feedback networks are
 their schematics. The rows marked sch break a loop or a stage inside the
@@ -84,22 +84,22 @@ The rows of the specification are given first, in the default mode
 | Figure | Limit | tt | ss | ff |
 |---|---|---|---|---|
 | Transimpedance at 10 kHz (dBohm) | 95 to 100 | 98.06 | 98.84 | 97.06 |
-| -3 dB bandwidth (kHz) | >= 250 | 446 | 350 | 606 |
-| Input current noise at 100 kHz (pA/rtHz) | <= 1.0 | 0.57 | 0.48 | 0.68 |
-| THD at 1 Vppd, 50 kHz (dB) | <= -46 (stretch -55) | -90.4 | -96.8 | -80.3 |
-| Output offset, 3 sigma of 30 samples (mV) | +/-10 | -3.6 to 3.5 |  |  |
-| Output offset, 3 sigma of 30 samples, ss (mV) | +/-10 (stretch) |  | -3.7 to 3.5 |  |
-| Output offset, 3 sigma of 30 samples, ff (mV) | +/-10 (stretch) |  |  | -3.7 to 3.6 |
+| -3 dB bandwidth (kHz) | >= 250 | 453 | 352 | 616 |
+| Input current noise at 100 kHz (pA/rtHz) | <= 1.0 | 0.57 | 0.48 | 0.69 |
+| THD at 1 Vppd, 50 kHz (dB) | <= -46 (stretch -55) | -88.7 | -97.9 | -77.3 |
+| Output offset, 3 sigma of 30 samples (mV) | +/-10 | -3.4 to 3.6 |  |  |
+| Output offset, 3 sigma of 30 samples, ss (mV) | +/-10 (stretch) |  | -3.5 to 3.6 |  |
+| Output offset, 3 sigma of 30 samples, ff (mV) | +/-10 (stretch) |  |  | -3.5 to 3.7 |
 | Active power (uW) | <= 250 at tt | 216.3 |  |  |
 | Power-down vdda current (nA) | <= 200 at ff |  |  | 0.58 |
 | Power-down vccd current (nA) | none | | | 0.87 |
-| Enable to output within 1 % (us) | <= 10 | 4.44 | 4.78 | 4.03 |
-| Ready after the settled output (us) | >= 0 | 3.81 | 3.47 | 4.23 |
+| Enable to output within 1 % (us) | <= 10 | 4.41 | 5.00 | 3.93 |
+| Ready after the settled output (us) | >= 0 | 3.84 | 3.25 | 4.32 |
 | Bias branch at ready / design | >= 0.5 | 0.99 | 0.97 | 1.00 |
-| Macro transimpedance after wake-up (dBohm) | 95 to 100 | 98.01 | 98.76 | 97.03 |
-| Differential phase margin (deg) | >= 50 | 62.4 | 57.8 | 61.3 |
-| Common-mode phase margin (deg) | >= 50 | 73.2 | 69.3 | 75.0 |
-| Model bandwidth against the circuit (%) | <= 10 | 0.011 | 0.009 | 0.008 |
+| Macro transimpedance after wake-up (dBohm) | 95 to 100 | 98.02 | 98.76 | 97.04 |
+| Differential phase margin (deg) | >= 50 | 64.4 | 57.2 | 66.7 |
+| Common-mode phase margin (deg) | >= 50 | 71.0 | 66.5 | 73.3 |
+| Model bandwidth against the circuit (%) | <= 10 | 0.11 | 0.09 | 0.10 |
 
 The offset rows at ss and ff are the project's stretch rows beside the
 specification's one at tt. The vccd current in power-down has no limit.
@@ -110,30 +110,33 @@ no row.
 | Figure | Limit | tt | ss | ff |
 |---|---|---|---|---|
 | Enable to ready (us) | <= 10 | 8.25 | 8.25 | 8.25 |
-| Wake-up from outputs and inputs at vdda (us) | <= 10 | 4.31 | 4.64 | 3.92 |
-| Wake-up after an aborted one (us) | <= 10 | 4.44 | 4.76 | 4.03 |
-| Wake-up over 30 mismatch samples (us) | <= 10 |  | 4.70 to 4.85 |  |
+| Wake-up from outputs and inputs at vdda (us) | <= 10 | 4.29 | 4.93 | 3.83 |
+| Wake-up after an aborted one (us) | <= 10 | 4.41 | 4.98 | 3.93 |
+| Wake-up over 30 mismatch samples (us) | <= 10 |  | 4.92 to 5.10 |  |
 | Smallest V_DS - V_DSAT, core and bias (mV) | >= 50 | 73.1 | 64.8 | 56.7 |
-| Differential gain margin (dB) | >= 10 | 14.4 | 15.2 | 13.8 |
-| Common-mode gain margin (dB) | >= 10 | 20.7 | 17.6 | 23.2 |
-| Differential phase margin over 30 samples (deg) | >= 50 |  | 56.0 to 59.6 |  |
-| Common-mode phase margin over 30 samples (deg) | >= 50 |  | 65.7 to 72.4 |  |
-| Differential phase margin, passives crossed (deg) | >= 50 |  | 57.0 | 62.7 |
-| Common-mode phase margin, passives crossed (deg) | >= 50 |  | 68.2 | 75.8 |
-| Differential gain margin, passives crossed (dB) | >= 10 |  | 15.0 | 13.5 |
-| Common-mode gain margin, passives crossed (dB) | >= 10 |  | 17.1 | 23.8 |
-| Ringing after input and output-wire steps (% of step) | <= 1 | 0.026 | 0.151 | 0.040 |
-| Output-device Iq over 30 samples, least (uA) | >= 6 | 13.1 to 19.3 | 10.8 to 18.2 | 15.1 to 20.5 |
-| Output-device Iq over 30 samples, greatest (uA) | <= 24 | 14.8 to 21.2 | 12.5 to 21.1 | 16.8 to 21.9 |
-| Open-loop HD3 of one output stage at 33 uA peak (dB), sch | <= -32 | -43.9 | -49.4 | -38.0 |
-| Common-mode phase margin, cmfb break (deg), sch | >= 50 | 57.8 | 61.8 | 54.2 |
-| Common-mode gain margin, cmfb break (dB), sch | >= 10 | 13.2 | 16.1 | 11.0 |
+| Differential gain margin (dB) | >= 10 | 17.8 | 13.9 | 18.6 |
+| Common-mode gain margin (dB) | >= 10 | 19.9 | 16.8 | 22.4 |
+| Differential phase margin over 30 samples (deg) | >= 50 |  | 53.9 to 60.6 | 64.5 to 68.4 |
+| Differential gain margin over 30 samples (dB) | >= 10 |  | 12.3 to 15.6 | 17.4 to 19.8 |
+| Common-mode phase margin over 30 samples (deg) | >= 50 |  | 64.1 to 69.2 | 72.9 to 73.9 |
+| Differential phase margin, passives crossed (deg) | >= 50 |  | 56.5 | 69.1 |
+| Common-mode phase margin, passives crossed (deg) | >= 50 |  | 65.4 | 74.1 |
+| Differential gain margin, passives crossed (dB) | >= 10 |  | 13.5 | 18.6 |
+| Common-mode gain margin, passives crossed (dB) | >= 10 |  | 16.2 | 23.0 |
+| Ringing after input and output-wire steps (% of step) | <= 1 | 0.052 | 0.112 | 0.082 |
+| Output-device Iq over 30 samples, least (uA) | >= 6 | 13.7 to 17.5 | 11.3 to 15.5 | 15.8 to 19.4 |
+| Output-device Iq over 30 samples, greatest (uA) | <= 24 | 15.0 to 20.7 | 12.9 to 20.1 | 16.9 to 21.7 |
+| Open-loop HD3 of one output stage at 33 uA peak (dB), sch | <= -32 | -46.8 | -37.8 | -39.4 |
+| Common-mode phase margin, cmfb break (deg), sch | >= 50 | 71.2 | 75.2 | 67.5 |
+| Common-mode gain margin, cmfb break (dB), sch | >= 10 | 19.8 | 27.2 | 15.4 |
 | Feedback-network noise over 4kT/R, sch | 0.95 to 1.05 | 1.00 |  |  |
-| Common-mode rejection of vdda at 10 kHz (dB) | >= 20 | 31.2 | 40.5 | 29.0 |
-| Differential rejection of vdda at 10 kHz, 30 samples (dB) | >= 40 | 54.0 to 100.9 | 52.7 to 91.8 | 54.3 to 88.3 |
-| Common-mode rejection of vdda at 1 MHz (dB) | none | 16.5 | 13.4 | 18.7 |
-| Differential rejection of vdda at 1 MHz, 30 samples (dB) | none | 40.4 to 56.8 | 42.5 to 71.8 | 35.8 to 55.7 |
-| Model transimpedance at 2 MHz against the circuit (%) | <= 10 | 0.13 | 0.11 | 0.14 |
+| Common-mode rejection of vdda at 10 kHz (dB) | >= 20 | 31.2 | 39.5 | 30.2 |
+| Differential rejection of vdda at 10 kHz, 30 samples (dB) | >= 40 | 54.2 to 80.3 | 52.7 to 79.8 | 54.5 to 80.2 |
+| Common-mode rejection of vdda at 1 MHz (dB) | none | 12.3 | 10.2 | 14.6 |
+| Differential rejection of vdda at 1 MHz, 30 samples (dB) | none | 38.0 to 70.1 | 40.7 to 60.2 | 33.5 to 55.3 |
+| Model transimpedance at 2 MHz against the circuit (%) | <= 10 | 0.61 | 0.50 | 0.73 |
+| Tone change under a 50 uA blocker at 2 MHz (dB) | -0.5 to 0.5 | 0.23 | 0.28 | 0.05 |
+| Output offset shift under that blocker (mV) | none | 0.31 | 0.40 | 0.24 |
 
 The low-gain rows below are the project's own, from the same benches run
 with `gain_lo` high (each row's `at` in `signoff/tia.toml`). The gain-step
@@ -143,17 +146,26 @@ rows run the whole macro through its wake-up and toggle `gain_lo` with a
 | Figure | Limit | tt | ss | ff |
 |---|---|---|---|---|
 | Transimpedance at 10 kHz (dBohm) | 83 to 88 | 86.02 | 86.84 | 84.99 |
-| -3 dB bandwidth (kHz) | >= 250 | 1004 | 733 | 1760 |
+| -3 dB bandwidth (kHz) | >= 250 | 964 | 710 | 1501 |
 | Peaking above the 10 kHz gain (dB) | <= 1 | 0.00 | 0.00 | 0.00 |
-| Input current noise at 100 kHz (pA/rtHz) | <= 2 | 1.55 | 1.26 | 1.93 |
-| THD at 1 Vppd, 50 kHz (dB) | <= -46 | -84.5 | -92.0 | -68.1 |
-| Differential phase margin (deg) | >= 50 | 54.8 | 53.6 | 51.0 |
-| Common-mode phase margin (deg) | >= 50 | 75.2 | 72.5 | 75.3 |
-| Differential gain margin (dB) | >= 10 | 11.9 | 13.0 | 10.9 |
-| Common-mode gain margin (dB) | >= 10 | 23.0 | 19.9 | 25.5 |
-| Settling to 1 % after gain_lo rises (us) | <= 10 | 0.67 | 0.94 | 0.43 |
-| Settling to 1 % after gain_lo falls (us) | <= 10 | 1.61 | 2.03 | 1.20 |
-| Model low-gain bandwidth against the circuit (%) | <= 10 | 0.13 | 0.24 | 0.20 |
+| Input current noise at 100 kHz (pA/rtHz) | <= 2 | 1.56 | 1.27 | 1.94 |
+| THD at 1 Vppd, 50 kHz (dB) | <= -46 | -82.0 | -90.9 | -64.7 |
+| Differential phase margin (deg) | >= 50 | 60.5 | 55.9 | 60.8 |
+| Common-mode phase margin (deg) | >= 50 | 72.9 | 69.5 | 74.1 |
+| Differential gain margin (dB) | >= 10 | 18.5 | 15.0 | 16.0 |
+| Common-mode gain margin (dB) | >= 10 | 22.1 | 19.0 | 24.6 |
+| Differential phase margin over 30 samples (deg) | >= 50 |  | 53.7 to 57.9 | 57.7 to 63.1 |
+| Common-mode phase margin over 30 samples (deg) | >= 50 |  | 67.9 to 71.2 | 73.1 to 75.0 |
+| Differential gain margin over 30 samples (dB) | >= 10 |  | 13.4 to 16.7 | 14.6 to 17.4 |
+| Differential, common-mode phase margin, vdda and vccd at 1.62 V (deg) | >= 50 |  |  | 59.8, 74.0 |
+| Differential, common-mode gain margin, vdda and vccd at 1.62 V (dB) | >= 10 |  |  | 15.6, 25.0 |
+| Differential, common-mode phase margin, passives crossed (deg) | >= 50 |  | 54.9, 69.0 | 63.8, 74.6 |
+| Differential, common-mode gain margin, passives crossed (dB) | >= 10 |  | 14.8, 18.6 | 16.3, 25.1 |
+| Settling to 1 % after gain_lo rises (us) | <= 10 | 0.84 | 0.62 | 0.80 |
+| Settling to 1 % after gain_lo falls (us) | <= 10 | 1.51 | 1.97 | 1.03 |
+| Model low-gain bandwidth against the circuit (%) | <= 10 | 0.11 | 0.24 | 0.27 |
+| Tone change under a 50 uA blocker at 2 MHz (dB) | -0.5 to 0.5 | 0.11 | 0.23 | -0.34 |
+| Output offset shift under that blocker (mV) | none | 0.26 | 0.29 | 0.21 |
 
 The sequencer is judged once, by its own benches in the same sign-off run.
 The testbench and the reset test run the RTL in Icarus, and the flow times
@@ -174,13 +186,12 @@ synchroniser, a doubled feedback capacitor and a gain switch held off in
 one network), and each is caught by the row it names.
 
 The drawn core is signed off on its own by `signoff run signoff/core.toml`
-at commit 1c3aa54 (the core has not changed since): zero DRC errors in
-Magic's rules and the kit's KLayout deck, an LVS match (88 devices and
-18 ports), the TIA's -3 dB bandwidth with the extracted core of 446 kHz at
-tt, 350 kHz at ss and 606 kHz at ff (`core_bandwidth`, at least 250 kHz),
-and the planted layout fault (one input-pair unit crossed) caught by LVS.
-The core measures 330.4 x 208.7 um, 68,967 um^2, as sign-off's LVS
-reports it.
+at commit 96453c6: zero DRC errors in Magic's rules and the kit's KLayout
+deck, an LVS match (90 devices and 18 ports), the TIA's -3 dB bandwidth
+with the extracted core of 453 kHz at tt, 352 kHz at ss and 616 kHz at ff
+(`core_bandwidth`, at least 250 kHz), and the planted layout fault (one
+input-pair unit crossed) caught by LVS. The core measures 391.6 x 208.7 um,
+81,724 um^2, as sign-off reports it.
 
 The stability bench breaks the loops on the extracted core at two places:
 at the output wire of each class-AB stage, between the drain node `d` and
@@ -197,10 +208,23 @@ drawn core holds both stages, and the feedback-network noise, whose network
 is not drawn. The design notes explain why the margins are read as the
 angle between the return ratio and -1.
 
+The stability rows with mismatch draw 30 samples at ss and at ff in both
+gain modes, because the output stage's local loop has its least margin at
+ss and the main loop its highest crossover at ff. The low-gain mode is also
+run at ff with vdda and vccd at 1.62 V and with the passives crossed. The
+closest of these is the differential margin at ss over 30 samples, 53.9
+degrees in the default mode and 53.7 in the low-gain mode.
+
+The bench `blocker` drives a 1 uA tone at 50 kHz through the mixer
+capacitance under a 50 uA differential blocker at 2 MHz, runs 50 us with
+and without the blocker, and fits the tone over the last two of its
+periods. Its rows hold the tone's change within 0.5 dB in both modes, and
+it prints the shift of the output offset beside it.
+
 The input range, the largest 50 kHz input current for which THD stays at
 or below -46 dB and the gain within 1 %, is 12.5 to 12.9 uA peak in the
 default mode and 35.5 to 45.6 uA peak in the low-gain mode over the
-corners (extracted core, `make input-range` at commit 1c3aa54, recorded in
+corners (extracted core, `make input-range` at commit 18da616, recorded in
 the gainwake-tia input range records).
 
 ![Drawn amplifier core](doc/tia_core_layout.png)
@@ -220,6 +244,15 @@ Two commands do everything on a fresh machine of this kind, set-up included:
 | `make test` | the same build, the unit tests of the measurement scripts, the device probes, the model ranges, the behavioural model, the sequencer's d_cosim timing, testbench runner and flow report, and the datasheet generators (`pytest`), then both sign-off runs |
 
 CI runs `.ci/run`, which calls `make test` and prints `signoff/pending`.
+The sign-off run of `signoff/tia.toml` at commit 96453c6 took 14 minutes
+on 8 cores, 12.3 of them for the rows and 1.7 for the four planted faults,
+and that of `signoff/core.toml` took half a minute. Read from the run
+folders' file times, the rows' simulations add up to about 95 core
+minutes: the stability bench takes about 40 of them in 127 runs (four
+mismatch rows of 30 samples at two corners), the blocker bench 13 in six
+runs of two minutes each (the longest single runs, which set the end of
+the run), the wake-up benches 14 and the offset bench 9. The set-up and
+the unit tests come on top (see the CI time below).
 Six targets run outside CI and write their results into the docs:
 `make mismatch-records` (offset and Iq with a second seed and with 100
 samples), `make input-range` (the input range of both gain modes at the
@@ -228,7 +261,7 @@ eleven minutes on one core), `make layout-picture` (the picture of the drawn cor
 `make blocker-sweeps` (out-of-band blockers, intermodulation and linearity
 on the behavioural model fitted at tt, with one blocker case on
 transistors, written to the gainwake-tia blocker records in about
-three minutes), `make datasheet-plots` (the datasheet's plots in
+five minutes), `make datasheet-plots` (the datasheet's plots in
 `doc/figures/`, from bench runs of the extracted core, and their list) and
 `make datasheet-tables` (the datasheet's tables over the corners in
 `doc/datasheet_tables.rst`, from the folder of the last whole sign-off run).
@@ -280,9 +313,12 @@ row, the low-gain rows included, is met at every corner, and
 are not drawn in this release. The sequencer's own leakage in power-down
 (design review, DR20) is not simulated, because the sequencer runs in
 d_cosim; it comes with the hard macro, whose routed cells are simulated.
-The closest rows to their limits are the low-gain differential phase and
-gain margins at ff (51.0 degrees and 10.9 dB) and the CMFB loop's margins
-at ff (54.2 degrees and 11.0 dB, schematic cells).
+The design aimed at 55 degrees of phase margin with mismatch in both
+modes, and the differential loop at ss over 30 samples reaches 53.9
+degrees in the default mode and 53.7 in the low-gain mode (run of
+commit 96453c6), so that aim is missed by about 1.3 degrees while the
+rows' 50 degrees hold. The blocker's tone change is closest to its limit
+at ff in the low-gain mode (-0.34 dB against 0.5 dB).
 
 ## 6. Files
 
