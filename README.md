@@ -244,15 +244,20 @@ Two commands do everything on a fresh machine of this kind, set-up included:
 | `make test` | the same build, the unit tests of the measurement scripts, the device probes, the model ranges, the behavioural model, the sequencer's d_cosim timing, testbench runner and flow report, and the datasheet generators (`pytest`), then both sign-off runs |
 
 CI runs `.ci/run`, which calls `make test` and prints `signoff/pending`.
-The sign-off run of `signoff/tia.toml` at commit 96453c6 took 14 minutes
-on 8 cores, 12.3 of them for the rows and 1.7 for the four planted faults,
-and that of `signoff/core.toml` took half a minute. Read from the run
-folders' file times, the rows' simulations add up to about 95 core
-minutes: the stability bench takes about 40 of them in 127 runs (four
-mismatch rows of 30 samples at two corners), the blocker bench 13 in six
-runs of two minutes each (the longest single runs, which set the end of
-the run), the wake-up benches 14 and the offset bench 9. The set-up and
-the unit tests come on top (see the CI time below).
+A whole `.ci/run` from a clean clone of commit 13974a3 took 10.2 minutes on
+8 cores, with an empty HOME and only the system's directories on PATH. The
+rows of `signoff/tia.toml` took 7.9 minutes of it and its four planted
+faults 0.6, the unit tests 1.3 minutes and the whole of `signoff/core.toml`
+half a minute, and the set-up and the build took the rest. With the usual
+PATH, whose first `python3` is not the distribution's, both sign-off runs
+of commit 96453c6 and the unit tests of commit f618870 passed in the
+working tree, not in a clean clone. Read from the run folders' file times
+of the sign-off run at commit 96453c6, the rows' simulations add up to
+about 95 core minutes. The stability bench takes about 40 of them in 127
+runs (four mismatch rows of 30 samples at two corners), the blocker bench 13 in six
+runs of two minutes each (the longest single runs, which set the end of the
+run), the wake-up benches 14 and the offset bench 9.
+
 Six targets run outside CI and write their results into the docs:
 `make mismatch-records` (offset and Iq with a second seed and with 100
 samples), `make input-range` (the input range of both gain modes at the
