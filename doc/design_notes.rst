@@ -709,3 +709,14 @@ fold clamps were merged.
 In the whole sign-off run at commit 96453c6, with the clamps in place, the
 least differential margin over 30 samples is 53.89 degrees at ss, -40 C in
 the default mode and 53.68 in the low-gain mode.
+
+41. Blocker record marked as uncommitted
+========================================
+
+The blocker record said "with uncommitted changes" after every run of
+``make blocker-sweeps``, because it took the commit after its own plot had
+been rewritten. It now takes the commit before it writes anything. The
+datasheet-tables generator also stopped on the new blocker bench, which its
+table of bench sources did not hold, and the bench was added there. The
+records of this release were then made in clean checkouts of commit
+18da616.
