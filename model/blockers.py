@@ -44,6 +44,7 @@ CASE_HZ = 2e6
 CASE_A = 50e-6
 CASE_STOP_S = 50e-6
 CASE_WINDOW_S = 2 / CASE_TONE_HZ
+CASE_START_S = CASE_STOP_S - CASE_WINDOW_S
 
 
 class RecordError(Exception):
@@ -161,11 +162,11 @@ def transistor_case(run_folder, folder):
         time_s, vod = fit.read_columns(folder / f"blocker_{name}.dat", ["vod"], min_rows=1000)
         if np.any(np.diff(time_s) <= 0) or time_s[-1] < CASE_STOP_S * 0.999:
             raise RecordError(f"blocker_{name}.dat does not run to {CASE_STOP_S:g} s")
-        start = CASE_STOP_S - CASE_WINDOW_S
-        uniform = np.linspace(start, CASE_STOP_S, 20001)
+        uniform = np.linspace(CASE_START_S, CASE_STOP_S, 20001)
         samples = np.interp(uniform, time_s, vod)
-        result[f"tone_{name}"] = abs(transient.phasor(uniform, samples, CASE_TONE_HZ, start)) / CASE_TONE_A
-        result[f"blocker_{name}"] = abs(transient.phasor(uniform, samples, CASE_HZ, start))
+        tone = transient.phasor(uniform, samples, CASE_TONE_HZ, CASE_START_S)
+        result[f"tone_{name}"] = abs(tone) / CASE_TONE_A
+        result[f"blocker_{name}"] = abs(transient.phasor(uniform, samples, CASE_HZ, CASE_START_S))
         result[f"peak_{name}"] = float(np.max(np.abs(samples)))
     return result
 
@@ -175,11 +176,11 @@ def model_case(model):
                       [[CASE_TONE_A, CASE_TONE_HZ], [CASE_A, CASE_HZ]]])
     time_s, v = run_cases(model, tones, CASE_STOP_S)
     vod = 2 * v[:, :, transient.O]
-    start = CASE_STOP_S - CASE_WINDOW_S
-    window = time_s >= start
-    return {"tone_off": abs(transient.phasor(time_s, vod[0], CASE_TONE_HZ, start)) / CASE_TONE_A,
-            "tone_on": abs(transient.phasor(time_s, vod[1], CASE_TONE_HZ, start)) / CASE_TONE_A,
-            "blocker_on": abs(transient.phasor(time_s, vod[1], CASE_HZ, start)),
+    window = time_s >= CASE_START_S
+    gains = [abs(transient.phasor(time_s, vod[k], CASE_TONE_HZ, CASE_START_S)) / CASE_TONE_A
+             for k in (0, 1)]
+    return {"tone_off": gains[0], "tone_on": gains[1],
+            "blocker_on": abs(transient.phasor(time_s, vod[1], CASE_HZ, CASE_START_S)),
             "peak_on": float(np.max(np.abs(vod[1, window])))}
 
 

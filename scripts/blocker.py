@@ -14,22 +14,11 @@ PER_PERIOD = 2000
 MAX_STEP   = 0.002
 
 
-def phasors(time, samples, frequencies):
-    """Complex amplitudes of the tones and the mean, from one least-squares fit."""
-    columns = [np.ones_like(time)]
-    for frequency in frequencies:
-        phase = 2 * np.pi * frequency * time
-        columns += [np.cos(phase), np.sin(phase)]
-    solution, *_ = np.linalg.lstsq(np.column_stack(columns), samples, rcond=None)
-    tones = [complex(solution[1 + 2 * k], -solution[2 + 2 * k]) for k in range(len(frequencies))]
-    return solution[0], tones
-
-
 def analyse(name, arguments):
     time, output = wave.read(name, [arguments.output])
     uniform, (output,) = wave.last_periods(time, [output], arguments.freq, arguments.periods,
                                            PER_PERIOD, MAX_STEP)
-    mean, (tone, blocker) = phasors(uniform, output, [arguments.freq, arguments.blocker_freq])
+    mean, (tone, blocker) = wave.phasors(uniform, output, [arguments.freq, arguments.blocker_freq])
     return mean, abs(tone), abs(blocker), np.ptp(output)
 
 

@@ -16,10 +16,8 @@ MAX_STEP   = 0.02
 
 def amplitude(time, samples, frequency):
     """Amplitude of the tone in a sine, cosine and offset fit."""
-    phase = 2 * np.pi * frequency * time
-    basis = np.column_stack([np.sin(phase), np.cos(phase), np.ones_like(time)])
-    (sine, cosine, _), *_ = np.linalg.lstsq(basis, samples, rcond=None)
-    return math.hypot(sine, cosine)
+    _, (tone,) = wave.phasors(time, samples, [frequency])
+    return abs(tone)
 
 
 def measure(arguments):

@@ -124,6 +124,17 @@ def last_periods(time, signals, frequency, periods, per_period, max_step_fractio
     return uniform, resampled
 
 
+def phasors(time, samples, frequencies):
+    """Mean and complex amplitude of each tone, from one least-squares fit."""
+    columns = [np.ones_like(time)]
+    for frequency in frequencies:
+        phase = 2 * np.pi * frequency * time
+        columns += [np.cos(phase), np.sin(phase)]
+    solution, *_ = np.linalg.lstsq(np.column_stack(columns), samples, rcond=None)
+    tones = [complex(solution[1 + 2 * k], -solution[2 + 2 * k]) for k in range(len(frequencies))]
+    return solution[0], tones
+
+
 def run(main):
     """Print the figures that main returns, or exit non-zero with none printed."""
     try:
