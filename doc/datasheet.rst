@@ -119,7 +119,8 @@ The macro has the pins below. Both supplies share the 1.62 to 1.98 V range.
    * - enable
      - digital input
      - vccd
-     - listen request, asynchronous, active high
+     - listen request, asynchronous, active high; held low until both
+       supplies are within range
    * - gain_lo
      - digital input
      - vccd
@@ -128,7 +129,8 @@ The macro has the pins below. Both supplies share the 1.62 to 1.98 V range.
    * - ready
      - digital output
      - vccd
-     - high once the output is valid, sky130_fd_sc_hd__buf_2 drive
+     - high once the output is valid, after a wake-up begun with both
+       supplies in range; sky130_fd_sc_hd__buf_2 drive
 
 4. Operating conditions
 =======================
@@ -673,6 +675,11 @@ outputs and inputs starting at vdda settles within 4.93 us, and one whose
 edge (run R1). `enable` low or `rst_n` low clears every register at once,
 with or without a clock, and `ready`, `bias_en` and `startup` fall within a
 few nanoseconds. The clock may stop while `enable` is low.
+
+`ready` counts clock cycles from `enable` and does not sense the supplies.
+With `enable` high while vdda ramps, or with vdda rising after vccd, `ready`
+rises before the output is valid, so `enable` or `rst_n` must be held low
+until vdda and vccd are both within 1.62 to 1.98 V.
 
 .. figure:: figures/wakeup.png
 

@@ -256,6 +256,13 @@ Rows and benches named here are in ``signoff/tia.toml``.
        pip serves only another python3 first on PATH (design note 38).
      - ``.ci/run`` from a clean clone with an empty HOME and only the
        system's directories on PATH, and with the usual PATH.
+   * - DR26
+     - low
+     - `ready` counts clock cycles, not supplies: a wake-up begun while
+       vdda ramps raises it early.
+     - Datasheet wake-up timing and both pin tables: `enable` or `rst_n`
+       low until both supplies are in range.
+     - No bench ramps the supplies.
    * - R1
      - high
      - A slow pole on `cmfb` or at the first stage is hidden from a break at

@@ -56,9 +56,9 @@ share the 1.62 to 1.98 V range.
 | ibias | input | 5 uA reference current sunk by the pin |
 | clk | input | 2 MHz |
 | rst_n | input | asynchronous reset, active low |
-| enable | input | listen request, asynchronous |
+| enable | input | listen request, asynchronous; held low until both supplies are within range |
 | gain_lo | input | low gain (20 kohm) when high, 80 kohm when low; on `vccd` through sky130_fd_sc_hd__buf_1, then and2_1 with `bias_en`, so the switches are off in power-down |
-| ready | output | high once the output is valid, 14 clock cycles after the bias is enabled |
+| ready | output | high once the output is valid, after a wake-up begun with both supplies in range; 14 clock cycles after the bias is enabled |
 
 ## 3. Results
 
